@@ -1,0 +1,22 @@
+* transmission_gate on-resistance over the signal range
+* A and B sit 10 mV apart around a common level that sweeps 0.4 V to 0.9 V, with the gate fully on.
+
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VENB en_b 0 0
+VCM cm 0 0.4
+EA a cm cm 0 1
+VA a_drive a 5m
+VB b cm -5m
+
+X1 a_drive b en en_b vdd 0 transmission_gate
+
+.control
+dc VCM 0.4 0.9 0.01
+let ron = 10m / abs(i(VB))
+let ron_max_ohm = vecmax(ron)
+let ron_min_ohm = vecmin(ron)
+print ron_max_ohm ron_min_ohm
+.endc
+
+.end

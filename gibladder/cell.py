@@ -1,0 +1,82 @@
+"""Typed cell parameters and the registry of the cells that make builds."""
+
+import dataclasses
+from dataclasses import dataclass, field
+
+from . import kit
+
+REGISTRY = {}
+
+
+def length(default, low, high):
+    """A size in um, on the kit grid, between low and high inclusive."""
+    return field(default=default, metadata={"kind": "length", "low": low, "high": high})
+
+
+def count(default, low, high):
+    return field(default=default, metadata={"kind": "count", "low": low, "high": high})
+
+
+def check_length(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number of um, not {type(value).__name__} {value!r}")
+    if value < low - 1e-9:
+        raise ValueError(f"{name} = {value} um is below its limit of {low} um")
+    if value > high + 1e-9:
+        raise ValueError(f"{name} = {value} um is above its limit of {high} um")
+    if not kit.on_grid(value):
+        raise ValueError(f"{name} = {value} um is off the {kit.GRID * 1000:.0f} nm grid")
+
+
+def check_count(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be a whole number, not {type(value).__name__} {value!r}")
+    if value < low:
+        raise ValueError(f"{name} = {value} is below its limit of {low}")
+    if value > high:
+        raise ValueError(f"{name} = {value} is above its limit of {high}")
+
+
+@dataclass(frozen=True)
+class Cell:
+    """Base of every drawn cell: parameters are checked when the object is made."""
+
+    name: str = "cell"
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"cell name must be an identifier, not {self.name!r}")
+        for item in dataclasses.fields(self):
+            kind = item.metadata.get("kind")
+            value = getattr(self, item.name)
+            if kind == "length":
+                check_length(item.name, value, item.metadata["low"], item.metadata["high"])
+            elif kind == "count":
+                check_count(item.name, value, item.metadata["low"], item.metadata["high"])
+        self.check()
+
+    def check(self):
+        """Rules that tie parameters together; a subclass raises ValueError."""
+
+    ports = ()
+    directions = {}             # port to LEF direction; the rest are INOUT
+
+    def spice(self):
+        raise NotImplementedError
+
+    def draw(self, layout):
+        """Draw the cell into a klayout.db.Layout and return the top cell."""
+        raise NotImplementedError
+
+
+def register(cell):
+    if cell.name in REGISTRY:
+        raise ValueError(f"cell {cell.name} is registered twice")
+    REGISTRY[cell.name] = cell
+    return cell
+
+
+def lookup(name):
+    if name not in REGISTRY:
+        raise KeyError(f"no cell named {name!r}; known cells: {', '.join(sorted(REGISTRY))}")
+    return REGISTRY[name]

@@ -1,0 +1,80 @@
+"""Process facts of IHP SG13G2 that the generators need."""
+
+import os
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+# LAYERS (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+NBULAY = (32, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PR_BOUNDARY = (189, 4)
+
+PIN_LAYERS = {"Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
+              "Metal2": (METAL2, METAL2_PIN, METAL2_TEXT)}
+
+# RULES (um)
+GRID = 0.005
+MOS_W_MIN = 0.15
+MOS_L_MIN = 0.13
+ACTIV_SPACE = 0.21
+GATE_EXTENSION = 0.18
+POLY_SPACE = 0.18
+POLY_ACTIV_SPACE = 0.07
+CONT_SIZE = 0.16
+METAL1_WIDTH = 0.16
+METAL1_SPACE = 0.18
+METAL1_AREA = 0.09
+METAL2_WIDTH = 0.20
+METAL2_SPACE = 0.21
+VIA1_SIZE = 0.19
+NWELL_ACTIV_SPACE = 0.31
+NWELL_ACTIV_ENCLOSURE = 0.31
+NTAP_WIDTH_MIN = 1.0            # ntap1 grows nBuLay by 0.48 um, and NBL.a asks 1 um
+PSD_NACTIV_SPACE = 0.18
+
+# SIMULATION
+CORNER_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff",
+                   "sf": "mos_sf", "fs": "mos_fs"}
+
+
+def root(kit=NAME):
+    """Folder of the named kit under PDK_ROOT, or a clear error."""
+    if kit != NAME:
+        raise ValueError(f"kit {kit!r} is not supported; gibladder is drawn for {NAME}")
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise FileNotFoundError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    folder = Path(base) / kit
+    if not folder.is_dir():
+        raise FileNotFoundError(f"kit folder {folder} does not exist (PDK_ROOT={base})")
+    return folder
+
+
+def klayout_path(kit=NAME):
+    return root(kit) / "libs.tech" / "klayout"
+
+
+def ngspice_folder(kit=NAME):
+    return root(kit) / "libs.tech" / "ngspice"
+
+
+def on_grid(value):
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6

@@ -1,0 +1,88 @@
+"""One stage of the reference ladder."""
+
+from dataclasses import dataclass
+
+from .. import kit
+from ..cell import Cell, count, length, register
+from ..layout import box, pin
+from .stack import Stack
+
+# GAP BANDS, from the NMOS Activ top
+GATE_BAR = (0.10, 0.30)
+OUTPUT_BAR = (0.45, 0.65)
+
+
+@dataclass(frozen=True)
+class InverterTap(Cell):
+    name: str = "inverter_tap"
+    nmos_width: float = length(0.5, kit.MOS_W_MIN, 8.0)
+    nmos_length: float = length(0.2, kit.MOS_L_MIN, 2.0)
+    nmos_fingers: int = count(1, 1, 8)
+    pmos_width: float = length(1.0, kit.MOS_W_MIN, 8.0)
+    pmos_length: float = length(0.2, kit.MOS_L_MIN, 2.0)
+    pmos_fingers: int = count(1, 1, 8)
+
+    def check(self):
+        for kind in ("nmos", "pmos"):
+            check_fingers(kind, getattr(self, f"{kind}_width"), getattr(self, f"{kind}_fingers"))
+
+    ports = ("IN", "OUT", "VDD", "VSS")
+    directions = {"IN": "INPUT", "OUT": "OUTPUT"}
+
+    def spice(self):
+        return "\n".join([
+            f".subckt {self.name} IN OUT VDD VSS",
+            f"XMN OUT IN VSS VSS {kit.NMOS} w={self.nmos_width:g}u l={self.nmos_length:g}u ng={self.nmos_fingers}",
+            f"XMP OUT IN VDD VDD {kit.PMOS} w={self.pmos_width:g}u l={self.pmos_length:g}u ng={self.pmos_fingers}",
+            ".ends", ""])
+
+    def draw(self, layout):
+        top = layout.create_cell(self.name)
+        stack = Stack(top, (self.nmos_width, self.nmos_length, self.nmos_fingers),
+                      (self.pmos_width, self.pmos_length, self.pmos_fingers), right_margin=0.35)
+        nmos, pmos = stack.nmos, stack.pmos
+
+        # sources to the rails
+        for index in range(0, len(nmos.strips), 2):
+            stack.strip_to_vss(nmos, index)
+        for index in range(0, len(pmos.strips), 2):
+            stack.strip_to_vdd(pmos, index)
+
+        # drains to the output bar
+        bar_low, bar_high = stack.gap(*OUTPUT_BAR)
+        drains = [nmos.strips[i] for i in range(1, len(nmos.strips), 2)] + \
+                 [pmos.strips[i] for i in range(1, len(pmos.strips), 2)]
+        for index in range(1, len(nmos.strips), 2):
+            stack.strip_to(nmos, index, bar_high)
+        for index in range(1, len(pmos.strips), 2):
+            stack.strip_to(pmos, index, bar_low)
+        left = min(x0 for x0, _ in drains)
+        right = max(max(x1 for _, x1 in drains), stack.width - kit.METAL1_SPACE / 2 - 0.01)
+        pin(top, "Metal1", "OUT", left, bar_low, right, bar_high)
+
+        # gates
+        gate_low, gate_high = stack.gap(*GATE_BAR)
+        stack.gate_to(nmos, gate_low, gate_high)
+        stack.gate_to(pmos, gate_low, gate_high)
+        longer = nmos if nmos.gates[-1][1] >= pmos.gates[-1][1] else pmos
+        landing = stack.gate_pad("left", gate_low, gate_high, longer)
+        pin(top, "Metal1", "IN", *landing)
+
+        pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
+        pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
+        box(top, kit.PR_BOUNDARY, 0, 0, stack.width, stack.height)
+        return top
+
+
+def check_fingers(kind, width, fingers):
+    finger = width / fingers
+    if finger < kit.MOS_W_MIN - 1e-9:
+        raise ValueError(f"{kind}_width / {kind}_fingers = {finger:g} um is below the finger limit of {kit.MOS_W_MIN} um")
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"{kind} finger width {finger:g} um is under 0.3 um and not a multiple of 10 nm; "
+                         "the PCell draws no contacts then")
+    if not kit.on_grid(finger):
+        raise ValueError(f"{kind} finger width {finger:g} um is off the {kit.GRID * 1000:.0f} nm grid")
+
+
+register(InverterTap())
