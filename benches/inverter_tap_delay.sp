@@ -46,12 +46,9 @@ XL11B s11 l11b vdd 0 inverter_tap
 
 .tran 2p 8n
 
-* four taps between s2 and s10, rising edge as on CLK_REF
-.meas tran t_first when v(s2)='vdd/2' rise=1
-.meas tran t_last when v(s10)='vdd/2' rise=1
+* four taps between s2 and s10, on the edge that a rising CLK_REF sends down the ladder (s2 falls)
+.meas tran t_first when v(s2)='vdd/2' fall=1
+.meas tran t_last when v(s10)='vdd/2' fall=1
 .meas tran tap_delay_ps param='(t_last - t_first) / 4 * 1e12'
-.meas tran t_fall_first when v(s2)='vdd/2' fall=1
-.meas tran t_fall_last when v(s10)='vdd/2' fall=1
-.meas tran tap_delay_fall_ps param='(t_fall_last - t_fall_first) / 4 * 1e12'
 
 .end

@@ -5,11 +5,10 @@ VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB en_b 0 0
 VCM cm 0 0.4
-EA a cm cm 0 1
-VA a_drive a 5m
+VA a cm 5m
 VB b cm -5m
 
-X1 a_drive b en en_b vdd 0 transmission_gate
+X1 a b en en_b vdd 0 transmission_gate
 
 .control
 dc VCM 0.4 0.9 0.01

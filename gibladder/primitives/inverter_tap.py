@@ -16,10 +16,10 @@ OUTPUT_BAR = (0.45, 0.65)
 class InverterTap(Cell):
     name: str = "inverter_tap"
     nmos_width: float = length(0.5, kit.MOS_W_MIN, 8.0)
-    nmos_length: float = length(0.2, kit.MOS_L_MIN, 2.0)
+    nmos_length: float = length(0.245, kit.MOS_L_MIN, 2.0)
     nmos_fingers: int = count(1, 1, 8)
     pmos_width: float = length(1.0, kit.MOS_W_MIN, 8.0)
-    pmos_length: float = length(0.2, kit.MOS_L_MIN, 2.0)
+    pmos_length: float = length(0.245, kit.MOS_L_MIN, 2.0)
     pmos_fingers: int = count(1, 1, 8)
 
     def check(self):

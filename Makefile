@@ -1,0 +1,39 @@
+# gibladder: every view of every cell, and the tests.
+#   make        build/spice/CELL.spice, build/gds/CELL.gds, build/lef/CELL.lef for each cell
+#   make test   pytest, then signoff run on the converter's configuration
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := $(shell $(PYTHON) -m gibladder cells)
+SOURCES := $(wildcard gibladder/*.py gibladder/*/*.py)
+
+SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all views test clean
+all: $(SPICE) $(GDS) $(LEF)
+
+build/spice/%.spice: $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m gibladder spice $* > $@.tmp && mv $@.tmp $@
+
+build/gds/%.gds build/lef/%.lef &: $(SOURCES)
+	klayout -zz -r gibladder/draw.py -rd cell=$* -rd gds=build/gds/$*.gds -rd lef=build/lef/$*.lef
+
+# copies of the small views that are committed and held equal by signoff's rebuilt check
+views: all
+	@mkdir -p views/spice views/lef
+	cp $(SPICE) views/spice/
+	cp $(LEF) views/lef/
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pulse_adc.toml
+
+clean:
+	rm -rf build
