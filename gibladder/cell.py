@@ -21,11 +21,11 @@ def check_length(name, value, low, high):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{name} must be a number of um, not {type(value).__name__} {value!r}")
     if value < low - 1e-9:
-        raise ValueError(f"{name} = {value} um is below its limit of {low} um")
+        raise ValueError(f"{name} = {value:g} um is below its limit of {low} um")
     if value > high + 1e-9:
-        raise ValueError(f"{name} = {value} um is above its limit of {high} um")
+        raise ValueError(f"{name} = {value:g} um is above its limit of {high} um")
     if not kit.on_grid(value):
-        raise ValueError(f"{name} = {value} um is off the {kit.GRID * 1000:.0f} nm grid")
+        raise ValueError(f"{name} = {value:g} um is off the {kit.GRID * 1000:.0f} nm grid")
 
 
 def check_count(name, value, low, high):

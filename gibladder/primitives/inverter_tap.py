@@ -24,7 +24,8 @@ class InverterTap(Cell):
 
     def check(self):
         for kind in ("nmos", "pmos"):
-            check_fingers(kind, getattr(self, f"{kind}_width"), getattr(self, f"{kind}_fingers"))
+            check_fingers(f"{kind}_width", f"{kind}_fingers", getattr(self, f"{kind}_width"),
+                          getattr(self, f"{kind}_fingers"))
 
     ports = ("IN", "OUT", "VDD", "VSS")
     directions = {"IN": "INPUT", "OUT": "OUTPUT"}
@@ -74,15 +75,19 @@ class InverterTap(Cell):
         return top
 
 
-def check_fingers(kind, width, fingers):
+def check_fingers(width_name, fingers_name, width, fingers):
     finger = width / fingers
     if finger < kit.MOS_W_MIN - 1e-9:
-        raise ValueError(f"{kind}_width / {kind}_fingers = {finger:g} um is below the finger limit of {kit.MOS_W_MIN} um")
+        raise ValueError(f"{width_name} / {fingers_name} = {finger:g} um is below the finger limit of "
+                         f"{kit.MOS_W_MIN} um")
+
+    # the PCell draws no contacts on a narrow finger off the 10 nm grid
     if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
-        raise ValueError(f"{kind} finger width {finger:g} um is under 0.3 um and not a multiple of 10 nm; "
-                         "the PCell draws no contacts then")
+        raise ValueError(f"{width_name} / {fingers_name} = {finger:g} um is under 0.3 um and not a multiple "
+                         "of 10 nm")
     if not kit.on_grid(finger):
-        raise ValueError(f"{kind} finger width {finger:g} um is off the {kit.GRID * 1000:.0f} nm grid")
+        raise ValueError(f"{width_name} / {fingers_name} = {finger:g} um is off the "
+                         f"{kit.GRID * 1000:.0f} nm grid")
 
 
 register(InverterTap())

@@ -27,8 +27,8 @@ class TransmissionGate(Cell):
     directions = {"EN": "INPUT", "EN_B": "INPUT"}
 
     def check(self):
-        check_fingers("nmos", self.nmos_width, self.fingers)
-        check_fingers("pmos", self.pmos_width, self.fingers)
+        check_fingers("nmos_width", "fingers", self.nmos_width, self.fingers)
+        check_fingers("pmos_width", "fingers", self.pmos_width, self.fingers)
 
     def spice(self):
         return "\n".join([

@@ -1,0 +1,233 @@
+Design review
+=============
+
+The converter is a single-comparator, pulse-based 5-bit flash ADC on IHP
+SG13G2 at 1.2 V. The sample-and-ramp stage turns the input voltage into the
+time of one input pulse, and a chain of 32 inverters gives 16 reference
+pulses, one for each even inverter output. Sixteen dynamic NAND latches record
+which reference pulses the input pulse overlaps, and the decoder turns that
+word into a code.
+
+The first version of the plan was reviewed by reading, with small ngspice
+checks on the SG13G2 models, from three sides: ordinary operation at tt,
+limits and errors, and the budgets (*Design review of the plan*). A finding
+seen from more than one side has one row. No specification row was eased, and
+each fix below is now part of the plan. Only the inverter_tap and
+transmission_gate cells and their tap-delay and on-resistance benches exist so
+far, and none of the covering tests or runs is built yet. We therefore name in
+each row the key under which the pending list holds its test (see Open items
+in the plan).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 28 25 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Code 1 is a whole tap wide.
+     - high
+     - With ideal devices, W_ref = 0.5 T_tap and W_in = T_tap + 2 delta, code 1
+       spans T_2 - T_1 = T_tap while the inner codes span 0.5 T_tap. The LSB
+       comes out at 0.517 T_tap and DNL_1 at +0.935, and no single value of
+       the pulse-width sum meets the DNL and INL rows together.
+     - The reference pulse of latch 0 starts with the others and ends
+       T_tap/2 earlier. W_ref is 0.75 T_tap for latches 1 to 15 and
+       0.25 T_tap for latch 0, with W_in = 0.75 T_tap + 2 delta.
+     - A model unit test with ideal timing must give DNL = INL = 0, and the
+       linearity bench runs at each corner. Not built yet
+       (``missing:code:model``, ``missing:bench:linearity``).
+   * - 2
+     - The sampling node does not settle.
+     - high
+     - After the crossing the ramp runs on to near VDD, so each sample starts
+       from about 1.15 V. At tt (2.0 ns window, 32 uA, 400 fF) the residue is
+       84.5 mV at Vin = 0.02 V and 49.4 mV at 0.34 V, which leaves a bow of
+       0.74 LSB after the end-point line. The follower settles with
+       tau = 1/((gm/I) slope), about 0.9 ns.
+     - A switched mirror leg of about 3 I_ramp adds current to the follower
+       during the sampling pulse only. The residue must vary by less than
+       0.1 LSB across the input range in the tt and ff windows.
+     - Settling bench with the node starting at VDD, at tt, ss and ff. Not
+       built yet (``missing:bench:settling``).
+   * - 3
+     - The sampling step kicks the ramp mirror gate.
+     - high
+     - At each sampling edge the ramp node steps by 0.3 to 0.7 V, depending on
+       the input. The step couples into the shared mirror gate through the
+       gate-drain capacitance of the output devices. The INL of the VTC
+       crossing time is 0.81 LSB at tt and 1.14 LSB at ff, against 0.21 LSB
+       with the gate held ideal.
+     - The mirror gate is decoupled to VDD by at least 2 pF of cap_cmim, or by
+       a MOS capacitor of equal value. The bow of the voltage-to-time
+       converter alone must stay at or below 0.5 LSB at each corner.
+     - VTC linearity bench at tt, ss and ff. Not built yet
+       (``missing:bench:vtc_linearity``).
+   * - 4
+     - Calibration has no answer when the gain target is out of range.
+     - high
+     - The half-width fault halves every output unit of the ramp mirror, so
+       the mirror ratio halves at each word. GAIN 15 then reaches about 226 mV
+       of full scale at tt and 168 mV at ff, and the rule "smallest GAIN with
+       full scale of at least 310 mV" has no answer. The routine raises and
+       the bench crashes. Because signoff counts a crash as no catch, the
+       fault entry would fail on a correct design.
+     - The routine returns GAIN 15 (or the nearest end word of OFFSET) with
+       trim_in_range = 0, and the bench prints all figures and exits 0.
+       Terminal-based INL removes the gain error, so INL cannot catch the
+       half-width ramp mirror fault. The fault entry therefore names the
+       full-scale row (spec:full_scale), not inl.
+     - The ramp_mirror_half_width fault entry, and calibration unit tests
+       with a target just out of range. Not built yet
+       (``missing:fault:ramp_mirror_half_width``,
+       ``missing:code:calibration``). The full-scale row is pending as
+       ``pulse_adc:spec:full_scale``.
+   * - 5
+     - Transitions are undefined once codes have gaps.
+     - high
+     - With W_in = 110 ps, below W_ref at tt, a rising ramp reads 0, 1, 0, 3,
+       0, 5 and so on. A change from code k-1 to k then exists only for
+       k = 1, the LSB cannot be formed, and the bench crashes, which counts as
+       no catch.
+     - T_k is the lowest input on the rising ramp at which any code of k or
+       more is first seen. When code 1 or code 31 is never seen, dnl_lsb and
+       inl_lsb print 32.
+     - Measurement unit tests with gaps, with a missing top code and with a
+       missing bottom code, and the short_input_pulse fault entry. Not built
+       yet (``missing:bench:linearity``, ``missing:fault:short_input_pulse``).
+   * - 6
+     - CI cannot finish within 60 minutes with whole-converter transients.
+     - high
+     - One 12.5 ns conversion of the extracted converter (about 1,000 PSP
+       devices) takes 20 to 30 s on one core, and 28 s was measured for
+       1,000 switching devices. The first plan needed at least 22 conversions
+       for each sample, so 40 samples would take 1.5 to 6 h on 2 cores.
+     - Each corner and sample is characterised on the block netlists of
+       tdc_core and front_end that ``signoff extract`` writes. Whole-converter
+       transients are kept for the 0/1, 15/16 and 30/31 check at the three
+       corners, found by bisection with one-conversion runs in parallel. The
+       CI table is sized from a measured figure of seconds per ns of the
+       extracted converter.
+     - The CI log with the time of each bench, once those benches exist, and
+       the 40 Monte Carlo samples within their share. Not built yet
+       (``missing:bench:linearity``, ``missing:bench:fft``,
+       ``missing:bench:power``, ``missing:bench:transitions``,
+       ``missing:bench:monte_carlo``).
+   * - 7
+     - V_S&R moves with the gain word.
+     - medium
+     - I_ramp also biases the follower. At tt and Vin = 0.18 V, V_S&R is
+       0.667, 0.699 and 0.728 V for 22.6, 32 and 42.3 uA, about 6 mV
+       (0.6 LSB) for each GAIN step. At ss the real T_1 lands near 62 mV
+       instead of 30 mV, and code 31 falls outside the ramp.
+     - The t_in characterisation is repeated at the chosen GAIN before OFFSET
+       is chosen.
+     - The model_error row at each corner. Not built yet
+       (``pulse_adc:spec:model_error``, ``missing:code:calibration``).
+   * - 8
+     - The pulse-width and bow windows allow an SNDR below 26 dB.
+     - medium
+     - At the edge of the code-width window (1.3 or 1.7 T_tap) the codes
+       alternate between 1.4 and 0.6 LSB. With a quadratic bow of 1.0 LSB the
+       128-point FFT gives 25.5 dB.
+     - W_in + W_ref - 2 delta is held within 1.4 to 1.6 T_tap at each corner
+       and sample, and the VTC bow at 0.5 LSB or less (finding 3).
+     - FFT bench at each corner, and the Monte Carlo rows. Not built yet
+       (``missing:bench:fft``, ``missing:bench:monte_carlo``,
+       ``pulse_adc:spec:sndr``).
+   * - 9
+     - The offset taps and the preamplifier floor miss the needed Vref.
+     - medium
+     - A follower 32 um wide has a V_SG of 0.452 V at tt, 0.417 V at ss (hot)
+       and 0.448 V at ff. At ff the lowest tap (0.62 x 1.32 = 0.818 V) lies
+       above the needed 0.77 to 0.80 V, and code 31 falls outside the input
+       window. At ss the needed Vref is below the 0.75 V floor of the
+       preamplifier.
+     - V_SG at tt is 0.48 to 0.50 V (about 20 um at L = 0.5 um), and the
+       taps span 0.58 to 0.78 of VDD.
+     - Trim sweep bench at each corner. Not built yet
+       (``missing:bench:trim_sweep``).
+   * - 10
+     - The gain range is misstated and falls short at a crossing.
+     - medium
+     - A range of 9 to 24 units is 0.53 to 1.41 times the reset word of
+       17 units, not 0.6 to 1.6. The crossing of ff transistors with wcs
+       capacitors needs 1.65 times the tt current.
+     - The gain range covers 0.55 to 1.75 times the tt need, crossings
+       included, with no step above 15%.
+     - Trim sweep bench and the crossings study. Not built yet
+       (``missing:bench:trim_sweep``, ``missing:study:crossings``).
+   * - N1
+     - Two branches were missing from the power table.
+     - note
+     - The power table left out the sampling window delay chain and the
+       follower boost during sampling.
+     - Both branches are added to the power table.
+     - Power bench at each corner. Not built yet (``missing:bench:power``,
+       ``pulse_adc:spec:power``).
+   * - N2
+     - The short input pulse fault must be cut further to open gaps.
+     - note
+     - With the pulse widths of finding 1, an input pulse just below the
+       reference width no longer opens gaps.
+     - The fault cuts W_in below T_tap - W_ref + 2 delta (about 0.25 T_tap),
+       which is still below the reference pulse width.
+     - The short_input_pulse fault entry. Not built yet
+       (``missing:fault:short_input_pulse``).
+
+Open concerns
+-------------
+
+Two concerns were raised without a failing number and are left to the
+designers. They have no row.
+
+- The clipping window for code 31 against the comparator delay at each
+  corner.
+- The Vref offset range once the current-dependent shift of V_SG is included.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated,
+found two further cases. Neither is covered by a test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - No gating simulation converts two different inputs one after the
+       other. A latch left low by a precharge that is too short at ss would
+       corrupt the next word. A slow mirror gate (2 pF at about 0.1 mS
+       settles in about 20 ns, longer than the 12.5 ns period) would carry
+       memory from one conversion into the next. The one-conversion
+       transition check, the power bench with its constant input and the
+       memoryless model all hide both effects.
+     - In the whole-converter transition check, each measured conversion is
+       preceded by one at 12.5 ns spacing from a far code and by one from an
+       adjacent code, at each corner. A wrong word or a shifted transition
+       counts in model_error_lsb.
+     - Not built yet (``missing:bench:transitions``). Listed as
+       ``miss:review2_back_to_back_conversions``.
+   * - R2
+     - codes_reached counts codes that lie outside the 0.02 V to 0.36 V input
+       range. Full scale may be up to 355 mV and the offset steps are 16 mV,
+       so T_1 can land at 38 mV and code 31 then begins at 371 mV. A bench
+       that ramps 2 LSB past the range still reports 32 codes.
+     - Codes are counted only for inputs from 0.02 V to 0.36 V. GAIN and
+       OFFSET are chosen together so that T_1 and T_31 both lie inside the
+       range, with finer trim steps where no pair of words does.
+     - Not built yet (``missing:bench:linearity``,
+       ``missing:code:calibration``). Listed as
+       ``miss:review2_codes_outside_input_range``.

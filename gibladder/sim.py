@@ -1,0 +1,79 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+CORNERS = {
+    "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 27},
+    "ss": {"section": "mos_ss", "vdd": 1.08, "temp": 125},
+    "ff": {"section": "mos_ff", "vdd": 1.32, "temp": -40},
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def header(corner):
+    if corner not in CORNERS:
+        raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    setting = CORNERS[corner]
+    models = kit.ngspice_folder() / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise FileNotFoundError(f"MOS corner library {models} does not exist")
+    return "\n".join([f".lib '{models}' {setting['section']}",
+                      f".temp {setting['temp']}",
+                      f".param vdd={setting['vdd']}", ""])
+
+
+def run(deck, netlists, folder, corner="tt"):
+    """Runs one ngspice deck in its own folder at a corner and returns its printed figures.
+
+    The deck's first line is its title; the corner header and the subcircuits go after it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the kit's .spiceinit loads the OSDI models and builds its paths from PDK
+    spiceinit = kit.ngspice_folder() / ".spiceinit"
+    if not spiceinit.is_file():
+        raise FileNotFoundError(f"the kit's {spiceinit} does not exist")
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+
+    title, _, body = deck.partition("\n")
+    text = "\n".join([title, header(corner), *netlists, body])
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK=kit.NAME, OMP_NUM_THREADS="1", HOME=str(folder))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed with code {result.returncode} in {folder}; see ngspice.out")
+    return figures(result.stdout)
+
+
+def figures(output):
+    """The `name = number` lines of an ngspice run; a line that names no number is an error."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"figure {name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"figure {name} is not finite: {line.strip()!r}")
+        found[name] = number
+    return found
+
+
+def need(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"figures {', '.join(missing)} were not printed")
+    return [found[name] for name in names]

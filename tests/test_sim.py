@@ -1,0 +1,44 @@
+import pytest
+
+from gibladder import sim
+
+
+def test_figures_read_name_value_lines():
+    output = "Circuit: * bench\ntap_delay_ps        =  2.480100e+02\nron_max_ohm = 5518.4\n"
+    assert sim.figures(output) == {"tap_delay_ps": 248.01, "ron_max_ohm": 5518.4}
+
+
+@pytest.mark.parametrize("line", ["tap_delay_ps = failed", "ron_max_ohm = nan", "c_node = inf"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(ValueError, match=line.split()[0]):
+        sim.figures(line)
+
+
+def test_missing_figure_is_named():
+    with pytest.raises(ValueError, match="c_node"):
+        sim.need({"in_full": 1.0}, "in_full", "c_node")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="corner 'sf'"):
+        sim.header("sf")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="does not exist"):
+        sim.run("* title\n.end\n", [], tmp_path / "run")
+
+
+def test_failing_deck_fails(tmp_path):
+    deck = "* deck with an unknown subcircuit\nX1 a b nosuchcell\n.tran 1p 10p\n.end\n"
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        sim.run(deck, [], tmp_path / "run")
+
+
+def test_failed_measurement_is_missing(tmp_path):
+    deck = ("* measurement that never triggers\nV1 a 0 0\nR1 a 0 1k\n.tran 1p 10p\n"
+            ".meas tran t_cross when v(a)=0.5 rise=1\n.end\n")
+    found = sim.run(deck, [], tmp_path / "run")
+    with pytest.raises(ValueError, match="t_cross"):
+        sim.need(found, "t_cross")

@@ -1,0 +1,40 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gibladder.library import REGISTRY
+from gibladder.primitives.inverter_tap import InverterTap
+from gibladder.primitives.transmission_gate import TransmissionGate
+
+CASES = Path(__file__).parent / "cases"
+
+SETS = {
+    "inverter_tap": InverterTap(nmos_width=0.5, nmos_length=0.245, nmos_fingers=1,
+                                pmos_width=1.0, pmos_length=0.245, pmos_fingers=1),
+    "inverter_tap_2f": InverterTap(nmos_width=1.2, nmos_length=0.13, nmos_fingers=2,
+                                   pmos_width=2.4, pmos_length=0.5, pmos_fingers=2),
+    "transmission_gate": TransmissionGate(nmos_width=1.0, pmos_width=2.0, length=0.13, fingers=2),
+    "transmission_gate_4f": TransmissionGate(nmos_width=2.0, pmos_width=4.4, length=0.245, fingers=4),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SETS))
+def test_subcircuit(case):
+    assert SETS[case].spice() == (CASES / f"{case}.spice").read_text()
+
+
+@pytest.mark.parametrize("case", sorted(SETS) + [f"registry-{name}" for name in sorted(REGISTRY)])
+def test_no_multiplier(case):
+    cell = SETS.get(case) or REGISTRY[case.removeprefix("registry-")]
+    assert not re.search(r"\bm\s*=", cell.spice(), re.IGNORECASE)
+
+
+def test_unknown_cell(root):
+    run = subprocess.run([sys.executable, "-m", "gibladder", "spice", "nocell"],
+                         cwd=root, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "nocell" in run.stderr
+    assert run.stdout == ""
