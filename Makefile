@@ -9,13 +9,14 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
+BENCHES := tap_delay ron
 SOURCES := $(wildcard gibladder/*.py gibladder/*/*.py)
 
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views test clean
+.PHONY: all views figures test clean
 all: $(SPICE) $(GDS) $(LEF)
 
 build/spice/%.spice: $(SOURCES)
@@ -30,6 +31,14 @@ views: all
 	@mkdir -p views/spice views/lef
 	cp $(SPICE) views/spice/
 	cp $(LEF) views/lef/
+
+# cell benches on the extracted netlists, one corner at a time (signoff sim shares a run folder per bench)
+figures: all
+	@mkdir -p build/figures
+	for bench in $(BENCHES); do for corner in tt ss ff; do \
+		signoff sim signoff/pulse_adc.toml $$bench --corner $$corner > build/figures/$$bench-$$corner.txt || exit 1; \
+		cat build/figures/$$bench-$$corner.txt; \
+	done; done
 
 test: all
 	$(PYTHON) -m pytest -q tests
