@@ -23,8 +23,11 @@ build/spice/%.spice: $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m gibladder spice $* > $@.tmp && mv $@.tmp $@
 
+# The kit's PCell library preprocesses its code into fixed file names under the temporary folder and
+# deletes them after loading, so two klayout runs at once must not share that folder.
 build/gds/%.gds build/lef/%.lef &: $(SOURCES)
-	klayout -zz -r gibladder/draw.py -rd cell=$* -rd gds=build/gds/$*.gds -rd lef=build/lef/$*.lef
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r gibladder/draw.py -rd cell=$* -rd gds=build/gds/$*.gds -rd lef=build/lef/$*.lef
 
 # copies of the small views that are committed and held equal by signoff's rebuilt check
 views: all
