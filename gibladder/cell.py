@@ -1,5 +1,3 @@
-"""Typed cell parameters and the registry of the cells that make builds."""
-
 import dataclasses
 from dataclasses import dataclass, field
 

@@ -1,5 +1,3 @@
-"""Writes one cell's GDS and LEF; run as klayout -zz -r gibladder/draw.py -rd cell=NAME -rd gds=PATH -rd lef=PATH."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Process facts of IHP SG13G2 that the generators need."""
-
 import os
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Wires, contacts, pins and placement on klayout.db, in um."""
-
 import klayout.db as db
 
 from . import kit

@@ -1,5 +1,3 @@
-"""LEF abstract of a drawn cell: its size, its labelled pins and the rest of its metal as obstruction."""
-
 import klayout.db as db
 
 from . import kit

@@ -1,5 +1,3 @@
-"""One stage of the reference ladder."""
-
 from dataclasses import dataclass
 
 from .. import kit

@@ -1,9 +1,3 @@
-"""Row template shared by the two-transistor cells: NMOS below, PMOS above, rails and ties at the edges.
-
-Every cell drawn on it can abut its neighbours in a row: the rails, the n-well, the substrate and well
-ties run to within half a spacing of both sides, so that they merge with the next cell.
-"""
-
 from dataclasses import dataclass
 
 from .. import kit
@@ -60,7 +54,11 @@ def mos(layout, kind, width, length, fingers):
 
 
 class Stack:
-    """Places an NMOS and a PMOS in one column and draws rails, ties and wells around them."""
+    """Places an NMOS and a PMOS in one column and draws rails, ties and wells around them.
+
+    The rails, the n-well and the ties run to within half a spacing of both sides, so that cells drawn on
+    it merge with their neighbours in a row.
+    """
 
     def __init__(self, top, nmos, pmos, right_margin):
         self.top = top

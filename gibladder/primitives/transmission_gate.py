@@ -1,5 +1,3 @@
-"""NMOS and PMOS switch in parallel, for the sampling gate and the Vref tap select."""
-
 from dataclasses import dataclass
 
 from .. import kit
