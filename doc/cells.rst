@@ -5,9 +5,10 @@ The primitives share one row template. The NMOS sits above a substrate-tie rail 
 n-well-tie rail (VDD), and the gates and the output are joined in the gap between them. Rails, n-well and
 ties run to within half a spacing of both cell edges, so cells placed side by side in a row share them.
 Every cell is 4.55 um high. Ports are labelled on Metal1 or Metal2 in the top cell, and the LEF abstract is
-written from the drawn cell.
+written from the drawn cell. signoff judges each cell on its own, so the abutted row is judged once the
+ladder block is drawn (missing:cell:reference_time_generator in the pending list).
 
-All figures below come from ``make figures`` on 2026-12-22 at the commit that added this table. That target
+All figures below come from ``make figures`` run on 2026-12-22 at commit 3bd884a. That target
 runs ``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER`` (signoff 1.6c), which simulates the
 benches in benches/ on the netlists that signoff extracts from the layout. The corners are those of the
 specification.
