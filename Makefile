@@ -1,7 +1,3 @@
-# gibladder: every view of every cell, and the tests.
-#   make        build/spice/CELL.spice, build/gds/CELL.gds, build/lef/CELL.lef for each cell
-#   make test   pytest, then signoff run on the converter's configuration
-
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

@@ -3,27 +3,36 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from . import kit
 
-CORNERS = {
-    "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 27},
-    "ss": {"section": "mos_ss", "vdd": 1.08, "temp": 125},
-    "ff": {"section": "mos_ff", "vdd": 1.32, "temp": -40},
-}
-
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pulse_adc.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def header(corner):
-    if corner not in CORNERS:
-        raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    setting = CORNERS[corner]
+def corners(limits=LIMITS):
+    """The specification's corners by name, each with its process, vdd and temp."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+        found = {corner["name"]: corner for corner in table["corner"]}
+        for name, corner in found.items():
+            corner["process"], float(corner["vdd"]), float(corner["temp"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"cannot read the corners of {limits}: {error!r}") from None
+    return found
+
+
+def header(corner, limits=LIMITS):
+    known = corners(limits)
+    if corner not in known:
+        raise ValueError(f"corner {corner!r} is not one of {', '.join(known)}")
+    setting = known[corner]
     models = kit.ngspice_folder() / "models" / "cornerMOSlv.lib"
     if not models.is_file():
         raise FileNotFoundError(f"MOS corner library {models} does not exist")
-    return "\n".join([f".lib '{models}' {setting['section']}",
+    return "\n".join([f".lib '{models}' mos_{setting['process']}",
                       f".temp {setting['temp']}",
                       f".param vdd={setting['vdd']}", ""])
 

@@ -26,7 +26,7 @@ def test_hand_formula_on_round_numbers():
 
 def test_tap_delay_against_hand_estimate(root, tmp_path):
     netlist = [InverterTap().spice()]
-    vdd = sim.CORNERS["tt"]["vdd"]
+    vdd = sim.corners()["tt"]["vdd"]
 
     currents = sim.run((root / "tests/cases/tap_hand_current.sp").read_text(), netlist, tmp_path / "current")
     charge = sim.run((root / "tests/cases/tap_hand_charge.sp").read_text(), netlist, tmp_path / "charge")

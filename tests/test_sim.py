@@ -42,3 +42,21 @@ def test_failed_measurement_is_missing(tmp_path):
     found = sim.run(deck, [], tmp_path / "run")
     with pytest.raises(ValueError, match="t_cross"):
         sim.need(found, "t_cross")
+
+
+def test_corners_come_from_the_specification():
+    found = sim.corners()
+    assert (found["ss"]["process"], found["ss"]["vdd"], found["ss"]["temp"]) == ("ss", 1.08, 125)
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = \"tt\"\n", "[[corner]\nname = \"tt\""])
+def test_garbled_limits_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(ValueError, match="cannot read the corners"):
+        sim.header("tt", limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ValueError, match="cannot read the corners"):
+        sim.header("tt", tmp_path / "nothing.toml")
