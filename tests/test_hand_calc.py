@@ -24,13 +24,32 @@ def test_hand_formula_on_round_numbers():
     assert hand_tap_delay(10e-15, 1.0, currents) == pytest.approx(2 * math.sqrt(2) * 50e-12)
 
 
+def charge_deck(bench):
+    """The tap-delay bench with stage 5 on its own supply, measuring the charge it draws over one period."""
+    stage = "X5 s4 s5 vdd 0 inverter_tap"
+    if stage not in bench or "\n.tran" not in bench:
+        raise ValueError(f"the tap-delay bench has no line {stage!r} or no .tran")
+    deck = bench.replace(stage, "X5 s4 s5 vdut 0 inverter_tap")
+    deck = deck.replace("VDD vdd 0 {vdd}", "VDD vdd 0 {vdd}\nVDUT vdut 0 {vdd}")
+    deck = deck[:deck.index("\n.tran")]
+    return deck + ("\n.tran 2p 11n\n"
+                   ".meas tran charge integ i(VDUT) from=0.5n to=10.5n\n"
+                   ".meas tran c_node param='abs(charge) / vdd'\n.end\n")
+
+
+def test_charge_deck_needs_its_stage():
+    with pytest.raises(ValueError, match="X5"):
+        charge_deck("* bench\nX1 a b vdd 0 inverter_tap\n.tran 2p 8n\n.end\n")
+
+
 def test_tap_delay_against_hand_estimate(root, tmp_path):
     netlist = [InverterTap().spice()]
     vdd = sim.corners()["tt"]["vdd"]
 
     currents = sim.run((root / "tests/cases/tap_hand_current.sp").read_text(), netlist, tmp_path / "current")
-    charge = sim.run((root / "tests/cases/tap_hand_charge.sp").read_text(), netlist, tmp_path / "charge")
-    bench = sim.run((root / "benches/inverter_tap_delay.sp").read_text(), netlist, tmp_path / "bench")
+    bench_deck = (root / "benches/inverter_tap_delay.sp").read_text()
+    charge = sim.run(charge_deck(bench_deck), netlist, tmp_path / "charge")
+    bench = sim.run(bench_deck, netlist, tmp_path / "bench")
     sim.need(currents, "in_full", "in_half", "ip_full", "ip_half")
     (c_node,) = sim.need(charge, "c_node")
     (measured,) = sim.need(bench, "tap_delay_ps")
