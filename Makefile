@@ -5,8 +5,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
-BENCHES := tap_delay ron
-SOURCES := $(wildcard gibladder/*.py gibladder/*/*.py)
+BENCHES := tap_delay ron mirror_ratio pair_offset
+SOURCES := $(filter-out gibladder/layout_check.py,$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -21,7 +21,7 @@ build/spice/%.spice: $(SOURCES)
 
 # The kit's PCell library preprocesses its code into fixed file names under the temporary folder and
 # deletes them after loading, so two klayout runs at once must not share that folder.
-build/gds/%.gds build/lef/%.lef &: $(SOURCES)
+build/gds/%.gds build/gds/%.matched.json build/lef/%.lef &: $(SOURCES)
 	@mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r gibladder/draw.py -rd cell=$* -rd gds=build/gds/$*.gds -rd lef=build/lef/$*.lef
 
@@ -41,6 +41,7 @@ figures: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m gibladder.layout_check $(GDS)
 	signoff run signoff/pulse_adc.toml
 
 clean:

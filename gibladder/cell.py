@@ -15,6 +15,15 @@ def count(default, low, high):
     return field(default=default, metadata={"kind": "count", "low": low, "high": high})
 
 
+def choice(default, options):
+    return field(default=default, metadata={"kind": "choice", "options": tuple(options)})
+
+
+def counts(default, low, high, most):
+    """A list of whole numbers, each between low and high, with at least one and at most `most` entries."""
+    return field(default=default, metadata={"kind": "counts", "low": low, "high": high, "most": most})
+
+
 def check_length(name, value, low, high):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{name} must be a number of um, not {type(value).__name__} {value!r}")
@@ -35,6 +44,22 @@ def check_count(name, value, low, high):
         raise ValueError(f"{name} = {value} is above its limit of {high}")
 
 
+def check_choice(name, value, options):
+    if not isinstance(value, str) or value not in options:
+        raise ValueError(f"{name} = {value!r} is not one of {', '.join(options)}")
+
+
+def check_counts(name, value, low, high, most):
+    if isinstance(value, (str, bytes)) or not isinstance(value, (tuple, list)):
+        raise ValueError(f"{name} must be a list of whole numbers, not {type(value).__name__} {value!r}")
+    if not value:
+        raise ValueError(f"{name} is empty; at least one entry is needed")
+    if len(value) > most:
+        raise ValueError(f"{name} has {len(value)} entries, above its limit of {most}")
+    for index, entry in enumerate(value):
+        check_count(f"{name}[{index}]", entry, low, high)
+
+
 @dataclass(frozen=True)
 class Cell:
     """Base of every drawn cell: parameters are checked when the object is made."""
@@ -51,6 +76,10 @@ class Cell:
                 check_length(item.name, value, item.metadata["low"], item.metadata["high"])
             elif kind == "count":
                 check_count(item.name, value, item.metadata["low"], item.metadata["high"])
+            elif kind == "choice":
+                check_choice(item.name, value, item.metadata["options"])
+            elif kind == "counts":
+                check_counts(item.name, value, item.metadata["low"], item.metadata["high"], item.metadata["most"])
         self.check()
 
     def check(self):
@@ -65,6 +94,10 @@ class Cell:
     def draw(self, layout):
         """Draw the cell into a klayout.db.Layout and return the top cell."""
         raise NotImplementedError
+
+    def matched(self, layout):
+        """The generator's record of the matched arrays in the drawn cell: their cells and placed instances."""
+        return {"cells": {}, "instances": []}
 
 
 def register(cell):

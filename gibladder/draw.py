@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -14,6 +15,8 @@ def main(name, gds_path, lef_path):
     flat = layout.cell(top.cell_index())
     Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(gds_path)
+    record = {"top": name, **cell.matched(layout)}
+    Path(gds_path).with_suffix(".matched.json").write_text(json.dumps(record, indent=1) + "\n")
     if lef_path:
         Path(lef_path).parent.mkdir(parents=True, exist_ok=True)
         text = lef_writer.write(flat, cell.ports, cell.directions)

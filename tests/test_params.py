@@ -62,7 +62,7 @@ def test_garbled_type(cell, item, value):
         cell(**{item.name: value})
 
 
-@pytest.mark.parametrize("cell, item, value", cases(("length",), lambda item: [0.5012]))
+@pytest.mark.parametrize("cell, item, value", cases(("length",), lambda item: [item.metadata["low"] + 0.0012]))
 def test_off_grid(cell, item, value):
     with pytest.raises(ValueError, match=f"{item.name} .* 5 nm grid"):
         cell(**{item.name: value})
@@ -70,8 +70,10 @@ def test_off_grid(cell, item, value):
 
 # FINGER RULE
 def narrow_fingers():
+    """Device widths: the width parameters of cells that have fingers."""
     return [pytest.param(cell, item.name, id=f"{cell.__name__}-{item.name}")
-            for cell in CELLS for item in sized(cell, "length") if item.name.endswith("width")]
+            for cell in CELLS if any(item.name.endswith("fingers") for item in sized(cell, "count"))
+            for item in sized(cell, "length") if item.name.endswith("width")]
 
 
 @pytest.mark.parametrize("cell, name", narrow_fingers())

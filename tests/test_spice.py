@@ -6,7 +6,10 @@ from pathlib import Path
 import pytest
 
 from gibladder.library import REGISTRY
+from gibladder.primitives.diff_pair import DiffPair
+from gibladder.primitives.guard_ring import GuardRing
 from gibladder.primitives.inverter_tap import InverterTap
+from gibladder.primitives.mirror_array import MirrorArray
 from gibladder.primitives.transmission_gate import TransmissionGate
 
 CASES = Path(__file__).parent / "cases"
@@ -18,6 +21,10 @@ SETS = {
                                    pmos_width=2.4, pmos_length=0.5, pmos_fingers=2),
     "transmission_gate": TransmissionGate(nmos_width=1.0, pmos_width=2.0, length=0.13, fingers=2),
     "transmission_gate_4f": TransmissionGate(nmos_width=2.0, pmos_width=4.4, length=0.245, fingers=4),
+    "mirror_array_nmos": MirrorArray(name="mirror_small", device="nmos", width=1.0, length=0.5, fingers=2,
+                                     reference=1, outputs=(1, 3), rows=2),
+    "diff_pair": DiffPair(width=2.0, length=0.5, fingers=1, units=1),
+    "guard_ring_ntap": GuardRing(name="well_ring", tie="ntap"),
 }
 
 

@@ -1,0 +1,2 @@
+.subckt well_ring VDD
+.ends
