@@ -24,21 +24,27 @@ def corners(limits=LIMITS):
     return found
 
 
-def header(corner, limits=LIMITS):
+def header(corner, limits=LIMITS, seed=None):
+    """Models, temperature and supply of a corner; with a seed, the corner's mismatch section and that seed."""
     known = corners(limits)
     if corner not in known:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(known)}")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"seed must be a whole number from 1, not {seed!r}")
     setting = known[corner]
     models = kit.ngspice_folder() / "models" / "cornerMOSlv.lib"
     if not models.is_file():
         raise FileNotFoundError(f"MOS corner library {models} does not exist")
-    return "\n".join([f".lib '{models}' mos_{setting['process']}",
-                      f".temp {setting['temp']}",
-                      f".param vdd={setting['vdd']}", ""])
+    section = f"mos_{setting['process']}" + ("_mismatch" if seed is not None else "")
+    lines = [f".lib '{models}' {section}", f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines + [""])
 
 
-def run(deck, netlists, folder, corner="tt"):
-    """Runs one ngspice deck in its own folder at a corner and returns its printed figures.
+def run(deck, netlists, folder, corner="tt", seed=None):
+    """Runs one ngspice deck in its own folder at a corner, or one mismatch sample of it, and returns its
+    printed figures.
 
     The deck's first line is its title; the corner header and the subcircuits go after it.
     """
@@ -52,7 +58,7 @@ def run(deck, netlists, folder, corner="tt"):
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
     title, _, body = deck.partition("\n")
-    text = "\n".join([title, header(corner), *netlists, body])
+    text = "\n".join([title, header(corner, seed=seed), *netlists, body])
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=kit.NAME, OMP_NUM_THREADS="1", HOME=str(folder))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,

@@ -60,3 +60,16 @@ def test_garbled_limits_fail(tmp_path, text):
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(ValueError, match="cannot read the corners"):
         sim.header("tt", tmp_path / "nothing.toml")
+
+
+def test_seed_switches_to_the_mismatch_section():
+    plain, sampled = sim.header("ss"), sim.header("ss", seed=7)
+    assert "cornerMOSlv.lib' mos_ss\n" in plain and "seed" not in plain
+    assert "cornerMOSlv.lib' mos_ss_mismatch\n" in sampled
+    assert sampled.endswith(".option seed=7\n")
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, "7", True])
+def test_garbled_seed_fails(seed):
+    with pytest.raises(ValueError, match="seed"):
+        sim.header("tt", seed=seed)

@@ -15,7 +15,7 @@ class MirrorArray(MatchedArray):
 
     name: str = "mirror_array"
     device: str = choice("pmos", ("pmos", "nmos"))
-    width: float = length(2.0, kit.MOS_W_MIN, 10.0)
+    width: float = length(4.0, kit.MOS_W_MIN, 10.0)
     length: float = length(1.0, 0.5, 5.0)
     fingers: int = count(1, 1, 8)
     reference: int = count(5, 1, 16)
