@@ -6,6 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
 BENCHES := tap_delay ron mirror_ratio pair_offset
+MISMATCH_BENCHES := mirror_ratio pair_offset
 SOURCES := $(filter-out gibladder/layout_check.py,$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -38,6 +39,10 @@ figures: all
 		signoff sim signoff/pulse_adc.toml $$bench --corner $$corner > build/figures/$$bench-$$corner.txt || exit 1; \
 		cat build/figures/$$bench-$$corner.txt; \
 	done; done
+	for bench in $(MISMATCH_BENCHES); do \
+		signoff sim signoff/pulse_adc.toml $$bench --corner tt --samples 40 > build/figures/$$bench-mismatch.txt || exit 1; \
+		cat build/figures/$$bench-mismatch.txt; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -8,7 +8,8 @@ Every cell is 4.55 um high. Ports are labelled on Metal1 or Metal2 in the top ce
 written from the drawn cell. signoff judges each cell on its own, so the abutted row is judged once the
 ladder block is drawn (missing:cell:reference_time_generator in the pending list).
 
-All figures below come from ``make figures`` run on 2026-12-22 at commit 3bd884a. That target
+The figures of inverter_tap and transmission_gate come from ``make figures`` run on 2026-12-22 at commit
+3bd884a, and those of mirror_array and diff_pair from the same target at commit 6ce170c. That target
 runs ``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER`` (signoff 1.6c), which simulates the
 benches in benches/ on the netlists that signoff extracts from the layout. The corners are those of the
 specification.
@@ -113,3 +114,172 @@ no current. It is too small for the sampling gate. With the 400 fF sampling capa
 gives a time constant of 5 ns against a 3.1 ns sampling window, so the sampling instance needs about ten
 times the width. That size will be set in sample_ramp together with the follower boost, against the
 settling bench (missing:bench:settling in the pending list).
+
+Matched arrays
+--------------
+
+mirror_array and diff_pair share one generator. Every drawn device is one island of Activ with the same
+width, length and fingers, so each device sees the same diffusion edges. A unit is two such devices. The
+two halves of every unit go to a pair of positions that are point-symmetric about the centre of the array,
+so the centroid of every group lies exactly on the array centre, whatever the unit counts are. Pairs are
+handed out from the centre outwards, each to the group that is furthest behind its share, and among groups
+that are close to it, to the one whose devices lie furthest away. Every group is thereby spread over the
+whole array rather than kept in one block. Positions left over become dummies.
+
+Each row has a dummy device at both ends. Its gate, source and drain are tied to the body net, so LVS drops
+it as a shorted dummy. Rows are placed in pairs that face each other across a shared source rail. The gate
+contact sits over the first finger on the drain side, and drains and gates rise in Metal1 to a bundle of
+Metal2 tracks, one track for each net. The tracks end in Metal3 straps at the right, which are the ports.
+The whole array sits in a guard ring of its own, drawn by guard_ring. A PMOS array has an n-well-tie ring
+in one n-well, and an NMOS array a substrate-tie ring.
+
+The channel length must be at least 0.5 um, because the gate contact's Metal1 lies between the source and
+drain strips of the first finger.
+
+Beside every GDS, the generator writes its record of the matched arrays in it (build/gds/CELL.matched.json):
+each matched cell with its kind, the tie kind of its ring and the Activ span and role of every device in
+every row, and each placed instance. A block that places a mirror will list it there in the same way, so
+no mirror can be placed without being checked. ``make test`` runs ``python3 -m gibladder.layout_check`` on
+every built GDS. For each instance it finds in the GDS, the check needs a closed tie ring of the recorded
+kind around every device channel of the instance, with contacts on all four sides, and a device at both
+end slots of every row, recorded there as a dummy. An instance in the GDS that the record does not list
+fails, as does a listed one that is not found. A missing GDS or record, or a garbled record, stops the
+check with exit code 2.
+
+guard_ring
+----------
+
+A closed ring of Activ with a full Metal1 ring over it and a row of contacts along every side. A ptap ring
+carries pSD 0.03 um past its Activ and ties the substrate to VSS. An ntap ring sits in an n-well ring
+0.24 um wider on both sides and ties the well to VDD. The ring is drawn from plain shapes rather than from
+the kit's ntap1, so it has no nBuLay and the ntap1 width rule (NBL.a) does not apply to it.
+
+=====  =========  =================================
+port   direction  layer
+=====  =========  =================================
+VSS    ground     Metal1, bottom side (ptap ring)
+VDD    supply     Metal1, bottom side (ntap ring)
+=====  =========  =================================
+
+=============  ========  ===========
+parameter      default   range
+=============  ========  ===========
+tie            ptap      ptap, ntap
+inner_width    4 um      1 to 400 um
+inner_height   4 um      1 to 400 um
+ring_width     0.5 um    0.3 to 2 um
+=============  ========  ===========
+
+signoff's LVS refuses a schematic that holds no device, and a guard ring is only ties. The pending list
+therefore holds pulse_adc:lvs:guard_ring as a limit of the tool. The layout check stands in for it on the
+built cell: the tie ring and the Metal1 ring must each be one closed piece, contacts must join them on every
+side, no contact may lie off the ring, the port label must be the ring's net and lie on the metal, and the
+cell may hold no device.
+
+mirror_array
+------------
+
+The ramp mirror of the converter is the registered case: a PMOS reference of 5 units, diode-connected at
+REF, a fixed output of 7 units and the binary trim outputs of 1, 2, 4 and 8 units. With IREF at 10 uA a
+unit carries 2 uA, so the 22 output units give 44 uA before the trim switches. The plan asks for N0 = 10
+fixed units with the tt need near 16, and the sample-and-ramp stage will set its own counts with this
+generator.
+
+=====  =========  ==========================================
+port   direction  layer
+=====  =========  ==========================================
+REF    inout      Metal3 strap (reference drain and gates)
+OUTk   inout      Metal3 strap, one for each output
+VDD    supply     Metal1, bottom side of the ring (PMOS)
+VSS    ground     Metal1, bottom side of the ring (NMOS)
+=====  =========  ==========================================
+
+=============  ==============================  =============
+parameter      default                         range
+=============  ==============================  =============
+device         pmos                            pmos, nmos
+width          4 um (a unit is two devices)    0.15 to 10 um
+length         1 um                            0.5 to 5 um
+fingers        1                               1 to 8
+reference      5 units                         1 to 16
+outputs        7, 1, 2, 4, 8 units             1 to 32 each, at most 8 outputs
+rows           4                               1 to 16
+=============  ==============================  =============
+
+The registered cell has 4 rows of 14 positions between the dummies, 54 devices, 2 fill dummies and 8 end
+dummies, and it is 39.5 um by 34.6 um. Its placement is committed as a test case.
+
+The ratio bench (benches/mirror_array_ratio.sp) sinks 10 uA from REF and holds every output at one voltage
+that sweeps the ramp's range, 0.5 V to 0.9 V. It reports, for each output, the largest error of the output
+current against units_k / 5 times the reference current over the sweep.
+
+=======  ======================  =====================  ===============  ==============
+corner   worst ratio error (%)   error at 0.5 V (%)     at 0.9 V (%)     VSG of REF (mV)
+=======  ======================  =====================  ===============  ==============
+tt       2.48                    +2.48                  -1.28            400.0
+ss       3.17                    +1.41                  -3.17            382.8
+ff       4.37                    +4.37                  +0.53            382.6
+=======  ======================  =====================  ===============  ==============
+
+Without mismatch every output has the same error, because every unit is the same device at the same
+drain voltage, so the error is channel-length modulation against the diode's VSD of about 0.4 V. The
+signed ends come from the same deck on build/extracted/mirror_array.spice at the same commit. The
+output current falls by 3.8 % (tt), 4.6 % (ss) and 3.8 % (ff) across the ramp range. At ss the top of the
+range leaves 0.18 V across the device, close to its saturation voltage, so the error grows fastest there.
+The sample-and-ramp stage must size its mirror, or cascode it, against the VTC bow target with these
+figures in mind.
+
+With 40 mismatch samples at tt (``signoff sim signoff/pulse_adc.toml mirror_ratio --corner tt --samples
+40``), the worst error ranges from 2.49 % to 5.89 %. The one-unit output spreads most, with a sigma of the
+figure of 0.92 %, against 0.66 % for the 7-unit output.
+
+A test (tests/test_matched_hand_calc.py) holds every output of the schematic mirror at 0.7 V and tt within
+5 % of its unit-count ratio. A swap of the 7- and 8-unit outputs would be 12.5 % off and a swap of the 1-
+and 2-unit outputs 50 %, so both fail it.
+
+diff_pair
+---------
+
+An NMOS input pair for the preamplifier, cross-coupled: the two devices of the INP side lie on one
+diagonal of a 2 by 2 array and those of the INN side on the other, with a dummy at both ends of both rows.
+Both sides share the source rail, TAIL, which leaves the array in Metal2 over the right-hand dummies. The
+dummies are tied to VSS.
+
+=====  =========  =======================================
+port   direction  layer
+=====  =========  =======================================
+INP    input      Metal3 strap
+INN    input      Metal3 strap
+DP     inout      Metal3 strap (drain of the INP side)
+DN     inout      Metal3 strap (drain of the INN side)
+TAIL   inout      Metal3 strap
+VSS    ground     Metal1, bottom side of the ptap ring
+=====  =========  =======================================
+
+=============  ===============================  =============
+parameter      default                          range
+=============  ===============================  =============
+width          2 um (each side is 2 devices)    0.15 to 10 um
+length         0.5 um                           0.5 to 5 um
+fingers        1                                1 to 8
+units          1 (device pairs on each side)    1 to 8
+rows           2                                1 to 16
+=============  ===============================  =============
+
+The cell is 11.5 um by 12.1 um. The offset bench (benches/diff_pair_offset.sp) runs the pair from a 20 uA
+tail with INN at 0.8 V and both drains held at VDD - 0.3 V. It steps INP across INN in 0.05 mV steps and
+reports the difference at which the two drain currents are equal. Without mismatch the offset is below
+1e-7 mV at all three corners, so the extracted layout adds no systematic offset at DC. With 40 mismatch
+samples at tt (``signoff sim signoff/pulse_adc.toml pair_offset --corner tt --samples 40``), the offset
+ranges from -10.9 mV to +7.3 mV with a sigma of 4.93 mV.
+
+The Pelgrom estimate is sqrt(2) A_VT / sqrt(W L). The kit's mismatch section (mos_tt_mismatch) sets the
+NMOS threshold constant to 3.9 mV um and divides it by sqrt(W L) of each device. A side of 4 um by 0.5 um
+then gives 3.90 mV. A test runs the same deck on the schematic pair with seeds 1 to 40 and gets 3.08 mV,
+0.79 of the estimate, and holds the ratio between 0.6 and 1.4, so a factor of 2 fails it. The extracted
+pair has four dummies that draw their own random numbers, so the same seeds give other samples there.
+Forty samples leave the sigma uncertain by about 11 %.
+
+The extracted dummies next to the ring carry the ring's diffusion as their source area (for example
+as = 28.7 pm2 in diff_pair), because Magic gives a net's diffusion to the devices on that net. Every
+terminal of a dummy is on the body net, so this changes no simulated figure.
