@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from gibladder.primitives.diff_pair import DiffPair
+from gibladder.primitives.guard_ring import GuardRing
 from gibladder.primitives.matched import Group, centroid_grid
 from gibladder.primitives.mirror_array import MirrorArray
 
@@ -46,6 +47,16 @@ def test_outputs_at_limits():
 def test_unknown_device_fails(device):
     with pytest.raises(ValueError, match="device .* is not one of pmos, nmos"):
         MirrorArray(device=device)
+
+
+@pytest.mark.parametrize("tie", ["nwell", "", None, "PTAP"])
+def test_unknown_tie_fails(tie):
+    with pytest.raises(ValueError, match="tie .* is not one of ptap, ntap"):
+        GuardRing(tie=tie)
+
+
+def test_ring_port_follows_tie():
+    assert GuardRing(tie="ptap").ports == ("VSS",) and GuardRing(tie="ntap").ports == ("VDD",)
 
 
 def test_ports_follow_device():
