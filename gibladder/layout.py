@@ -80,5 +80,9 @@ def via1(layout, columns=1, rows=1):
     return pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=columns, vn_rows=rows)
 
 
+def via2(layout, columns=1, rows=1):
+    return pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=columns, vn_rows=rows)
+
+
 def boundary(cell, width, height):
     box(cell, kit.PR_BOUNDARY, 0, 0, width, height)

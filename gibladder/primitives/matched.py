@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Cell
+from .. import layout as draw
 from ..layout import box, pcell, pin, place, um
 from .guard_ring import GuardRing
 from .stack import spans
@@ -272,8 +273,7 @@ class MatchedArray(Cell):
             box(top, kit.GATPOLY, x0, y(0), x1, y(bar_end))
         box(top, kit.GATPOLY, island.gates[0][0], y(0.18), island.gates[-1][1], y(bar_end))
         centre = (island.gates[0][0] + island.gates[0][1]) / 2
-        contact = pcell(top.layout(), "via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
-        place(top, contact, centre, y(CONTACT_Y))
+        place(top, draw.poly_contact(top.layout()), centre, y(CONTACT_Y))
         return centre
 
     def draw_rail(self, top, low, high, plan, opening):
@@ -331,10 +331,8 @@ def snap(value):
 
 
 def via1(cell, x, y):
-    contact = pcell(cell.layout(), "via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
-    place(cell, contact, x, y)
+    place(cell, draw.via1(cell.layout()), x, y)
 
 
 def via2(cell, x, y):
-    contact = pcell(cell.layout(), "via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
-    place(cell, contact, x, y)
+    place(cell, draw.via2(cell.layout()), x, y)
