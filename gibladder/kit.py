@@ -26,11 +26,29 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
+MIM = (36, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
+POLYRES = (128, 0)
+EXTBLOCK = (111, 0)
 PR_BOUNDARY = (189, 4)
 
 PIN_LAYERS = {"Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
               "Metal2": (METAL2, METAL2_PIN, METAL2_TEXT),
-              "Metal3": (METAL3, METAL3_PIN, METAL3_TEXT)}
+              "Metal3": (METAL3, METAL3_PIN, METAL3_TEXT),
+              "Metal4": (METAL4, METAL4_PIN, METAL4_TEXT),
+              "Metal5": (METAL5, METAL5_PIN, METAL5_TEXT),
+              "TopMetal1": (TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT)}
 
 # RULES (um)
 GRID = 0.005
@@ -57,8 +75,24 @@ NTAP_WIDTH_MIN = 1.0            # ntap1 grows nBuLay by 0.48 um, and NBL.a asks 
 NWELL_NTAP_ENCLOSURE = 0.24
 PSD_PTAP_ENCLOSURE = 0.03
 PSD_NACTIV_SPACE = 0.18
+METAL4_WIDTH = 0.20
+METAL4_SPACE = 0.21
+METAL5_WIDE_SPACE = 0.24        # M5.e, beside a line wider than 0.39 um
+TOPMETAL1_WIDTH = 1.64
+TOPMETAL1_SPACE = 1.64
+MIM_SIDE_MIN = 1.14
+MIM_AREA_MIN = 1.3              # per device
+MIM_SPACE = 0.60
+METAL5_MIM_ENCLOSURE = 0.60
+TOPMETAL1_MIM_SPACE = 0.60
+RPPD_W_MIN = 0.5
+RPPD_L_MIN = 0.5
+SALBLOCK_SPACE = 0.42
 
 # SIMULATION
+CMIM_MODEL = "cap_cmim"
+RPPD_MODEL = "res_rppd"
+
 CORNER_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff",
                    "sf": "mos_sf", "fs": "mos_fs"}
 
