@@ -30,9 +30,21 @@ def garbled(item):
     return ["0.5u", None, True]
 
 
+# a limit that only holds with another parameter moved along, so that the cell's own rules still hold
+COMPANIONS = {
+    ("CmimArray", "rows", 16): {"groups": (32,)},
+    ("RppdString", "taps", 64): {"stack": 63, "bottom": 63},
+    ("RppdString", "stack", 1): {"taps": 2},
+    ("RppdString", "bottom", 1): {"taps": 15},
+    ("RppdString", "bottom", 512): {"taps": 1},
+}
+
+
 def keeping_fingers(cell, name, value):
     """Arguments that set one parameter and keep every finger at least 0.5 um wide."""
-    arguments = {name: value}
+    arguments = {name: value, **COMPANIONS.get((cell.__name__, name, value), {})}
+    if not any(item.name.endswith("fingers") for item in sized(cell, "count")):
+        return arguments
     if name in {item.name for item in sized(cell, "count")}:
         arguments.update({item.name: 0.5 * value for item in sized(cell, "length") if item.name.endswith("width")})
     elif name.endswith("width"):

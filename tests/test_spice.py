@@ -6,10 +6,12 @@ from pathlib import Path
 import pytest
 
 from gibladder.library import REGISTRY
+from gibladder.primitives.cmim_array import CmimArray
 from gibladder.primitives.diff_pair import DiffPair
 from gibladder.primitives.guard_ring import GuardRing
 from gibladder.primitives.inverter_tap import InverterTap
 from gibladder.primitives.mirror_array import MirrorArray
+from gibladder.primitives.rppd_string import RppdString
 from gibladder.primitives.transmission_gate import TransmissionGate
 
 CASES = Path(__file__).parent / "cases"
@@ -25,6 +27,8 @@ SETS = {
                                      reference=1, outputs=(1, 3), rows=2),
     "diff_pair": DiffPair(width=2.0, length=0.5, fingers=1, units=1),
     "guard_ring_ntap": GuardRing(name="well_ring", tie="ntap"),
+    "cmim_array_pair": CmimArray(name="cmim_small", width=2.0, length=3.0, groups=(2, 2), rows=2, edge="ring"),
+    "rppd_string_short": RppdString(name="string_short", taps=3, bottom=2, top=2, stack=5, width=0.5, length=1.5),
 }
 
 

@@ -8,8 +8,6 @@ from ..cell import Cell, count, length, register
 from ..layout import box, pcell, pin, place, to_dbu, um, via1, via2
 from .guard_ring import GuardRing
 
-MIN_SEGMENTS = 2
-
 # STACK GEOMETRY (um); a segment lies along x with its body from 0 to length, heads beyond both ends
 HEAD_NEAR = 0.13                # head Metal1 from the body end
 HEAD_FAR = 0.43
@@ -42,8 +40,6 @@ class RppdString(Cell):
     directions = {}
 
     def check(self):
-        if self.segments < MIN_SEGMENTS:
-            raise ValueError(f"a string of {self.segments} segment has no joint; at least {MIN_SEGMENTS} are needed")
         if self.stack % 2 == 0:
             raise ValueError(f"stack = {self.stack} must be odd, so that every stack enters and leaves on "
                              "opposite sides")
