@@ -5,8 +5,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
-BENCHES := tap_delay ron mirror_ratio pair_offset
-MISMATCH_BENCHES := mirror_ratio pair_offset
+BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps
+MISMATCH_BENCHES := mirror_ratio pair_offset taps
 SOURCES := $(filter-out gibladder/layout_check.py,$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -43,6 +43,7 @@ figures: all
 		signoff sim signoff/pulse_adc.toml $$bench --corner tt --samples 40 > build/figures/$$bench-mismatch.txt || exit 1; \
 		cat build/figures/$$bench-mismatch.txt; \
 	done
+	$(PYTHON) -m gibladder widest build/figures/taps-mismatch.txt 'tap_error_[0-9]+_ppm'
 
 test: all
 	$(PYTHON) -m pytest -q tests

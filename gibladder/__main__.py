@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import library
+from . import library, sim
 
 
 def main(argv=None):
@@ -10,10 +10,20 @@ def main(argv=None):
     commands.add_parser("cells", help="names of the cells that make builds")
     spice = commands.add_parser("spice", help="subcircuit of one cell")
     spice.add_argument("cell")
+    widest = commands.add_parser("widest", help="figure with the largest sigma in a signoff sim mismatch summary")
+    widest.add_argument("file")
+    widest.add_argument("pattern", help="regular expression that the whole figure name must match")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "cells":
         print(" ".join(sorted(library.REGISTRY)))
+    elif arguments.command == "widest":
+        try:
+            name, sigma = sim.widest(arguments.file, arguments.pattern)
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 1
+        print(f"{name} sigma {sigma:g}")
     else:
         try:
             text = library.lookup(arguments.cell).spice()
