@@ -1,7 +1,8 @@
 * rppd_string tap ratios at the corner's supply
 * TOP is held at VDD, with BOT and the substrate tie at ground, and an operating point gives every tap
 * voltage. Each tap's error is its ratio to v(top) less (bottom + k) / segments, in ppm of the string
-* voltage, and the worst tap is the one with the largest error magnitude.
+* voltage, and the worst tap is the one with the largest error magnitude. Only the errors are printed,
+* because signoff sim shortens a summary of more than 30 figures; a ratio is its ideal plus its error.
 
 VTOP top 0 {vdd}
 
@@ -27,9 +28,8 @@ while k < taps
   set index = "$&k"
   let ratio = v(tap{$index}) / v(top)
   let error = (ratio - (bottom + k) / segments) * 1e6
-  let tap_ratio_{$index} = ratio
   let tap_error_{$index}_ppm = error
-  print tap_ratio_{$index} tap_error_{$index}_ppm
+  print tap_error_{$index}_ppm
   let measured = measured + 1 + 0 * error
   if abs(error) > tap_error_worst_ppm
     let tap_error_worst_ppm = abs(error)

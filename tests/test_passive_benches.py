@@ -318,10 +318,11 @@ def test_tap_ratios_against_segment_counts(root, tmp_path):
     string = lookup("rppd_string")
     deck = (root / TAP_BENCH).read_text()
     found = sim.run(deck, [string.spice()], tmp_path)
-    ratios = sim.need(found, *[f"tap_ratio_{tap}" for tap in range(string.taps)])
-    for tap, ratio in enumerate(ratios):
-        ideal = string.ratio(tap)
-        assert abs(ratio - ideal) < 1e-4, f"TAP{tap} at {ratio:.6f}, the counts give {ideal:.6f}"
+
+    # one segment more or less below a tap moves its ratio by 13333 ppm
+    errors = sim.need(found, *[f"tap_error_{tap}_ppm" for tap in range(string.taps)])
+    for tap, error in enumerate(errors):
+        assert abs(error) < 100, f"TAP{tap} is {error:.1f} ppm from {string.ratio(tap):.6f}, the counts' ratio"
 
 
 def string_ratio_sigma(segment_sigma, below, segments):

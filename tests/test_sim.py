@@ -195,7 +195,9 @@ def test_widest_command_prints_one_line(root, tmp_path, entries, name):
 
 @pytest.mark.parametrize("text, message", [(None, "cannot read"), ("", "mismatch summary lines"),
                                            ("tap_ratio tt mismatch: tap_error_0_ppm=open\n", "tap_error_0_ppm=open"),
-                                           ("tap_ratio tt mismatch: tap_worst=0..15(sigma 6)\n", "no figure")])
+                                           ("tap_ratio tt mismatch: tap_worst=0..15(sigma 6)\n", "no figure"),
+                                           ("tap_ratio tt mismatch: tap_error_0_ppm=-1..1(sigma 2), "
+                                            "tap_error_1_ppm=-1..1(sigma 3) and 4 more\n", "and 4 more")])
 def test_widest_command_fails_on_stderr(root, tmp_path, text, message):
     path = tmp_path / "summary.txt"
     if text is not None:
