@@ -9,7 +9,8 @@ written from the drawn cell. signoff judges each cell on its own, so the abutted
 ladder block is drawn (missing:cell:reference_time_generator in the pending list).
 
 The figures of inverter_tap and transmission_gate come from ``make figures`` run on 2026-12-22 at commit
-3bd884a, and those of mirror_array and diff_pair from the same target at commit 6ce170c. That target
+3bd884a, those of mirror_array and diff_pair from the same target at commit 6ce170c, and those of
+cmim_array and rppd_string from the same target at commit 2276578. That target
 runs ``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER`` (signoff 1.6c), which simulates the
 benches in benches/ on the netlists that signoff extracts from the layout. The corners are those of the
 specification.
@@ -283,3 +284,156 @@ Forty samples leave the sigma uncertain by about 11 %.
 The extracted dummies next to the ring carry the ring's diffusion as their source area (for example
 as = 28.7 pm2 in diff_pair), because Magic gives a net's diffusion to the devices on that net. Every
 terminal of a dummy is on the body net, so this changes no simulated figure.
+
+cmim_array
+----------
+
+The converter's capacitors are arrays of equal cap_cmim units from the kit's cmim PCell. Every unit has
+its own MIM, its bottom plate on Metal5 and its top plate on TopMetal1. The registered cmim_array is the
+400 fF sampling capacitor, and cmim_decoupler is the ramp mirror's gate decoupler, which the plan asks to
+be at least 2 pF. cmim_pair shows the matched form and is signed off with the others.
+
+=====  =========  =====================================================
+port   direction  layer
+=====  =========  =====================================================
+TOP    inout      Metal3 bus along the bottom edge (top plates)
+TOPk   inout      Metal3 bus, one for each group, when there are groups
+BOT    inout      Metal3 strap along the top edge (bottom plates)
+=====  =========  =====================================================
+
+=============  ============================  ========================
+parameter      default                       range
+=============  ============================  ========================
+width          8.12 um (MIM side)            1.14 to 75 um
+length         8.12 um                       1.14 to 75 um
+groups         4 (units in each group)       1 to 256 each, up to 8
+rows           2                             1 to 16
+edge           none                          none, ring
+=============  ============================  ========================
+
+A unit must hold at least 1.3 um2 of MIM, the kit's smallest device, so a square unit needs sides of
+1.145 um or more. With more than one group every count must be even, because the groups are placed
+common-centroid by the same point-symmetric pairing as mirror_array. ``edge = "ring"`` puts a ring of
+dummy units around the array with both plates on BOT, and LVS drops them as shorted devices.
+
+The top plate cannot leave a unit on TopMetal1 alone, because TopMetal1 needs 1.64 um of width and
+space. Each unit therefore has a TopMetal1 tab into a channel on its right, where a stacked via takes it
+through a Metal5 island down to a Metal4 line of its group. The lines run down the channel to a Metal3 bus
+for each group below the array. The bottom plates are joined down each column in Metal5 and across the
+top by a Metal5 bar, which drops to the BOT strap. Rows are 1.72 um apart, so that the top plates of
+neighbouring rows keep their TopMetal1 space. The channel is 3.65 um wide for one group and 0.51 um wider
+for each further group. The kit's PCell sets its top plate inside or outside the MIM edge depending on
+the Vmim grid (0.28 um inside for 8.12 um units), so the tab is drawn 1 um into the plate that the PCell
+gave.
+
+===============  ===============  =============  ===============  =========
+cell             units            size (um)      MIM area         area
+===============  ===============  =============  ===============  =========
+cmim_array       2 x 2 of 8.12    22.5 x 21.3    264 um2          478 um2
+cmim_decoupler   3 x 3 of 12.8    48.3 x 45.1    1,475 um2        2,181 um2
+cmim_pair        4 + 4 of 5.0     53.9 x 29.3    600 um2 [#]_     1,578 um2
+===============  ===============  =============  ===============  =========
+
+.. [#] with its 16 dummies
+
+The capacitance bench (benches/cmim_array_capacitance.sp) drives each top plate with 1 V AC at 1 MHz with
+its bottom plate at ground, and reports the capacitance from the source current. A second copy of each
+cell has both plates on one source, so only their capacitance to the substrate carries current.
+
+=======  ================  ================  ==================  ==================
+corner   cmim_array (fF)   its plates to     cmim_decoupler      its plates to
+                           substrate (fF)    (fF)                substrate (fF)
+=======  ================  ================  ==================  ==================
+tt       412.7             13.2              2268                40.0
+ss       452.4             13.2              2490                40.0
+ff       373.1             13.2              2047                40.0
+=======  ================  ================  ==================  ==================
+
+The corners follow the kit's capacitor corners, 1.1 times the area term at wcs (ss) and 0.9 times at
+bcs (ff), so the decoupler keeps 2.05 pF at ff. The extracted cmim_array is 11.9 fF (3.0 %) above its
+four units. Its netlist (build/extracted/cmim_array.spice) has 5.5 fF of wiring between TOP and BOT and
+6.5 fF from TOP to the substrate, which the bench sees together, and 6.7 fF from BOT to the substrate.
+The decoupler is 37.8 fF (1.7 %) above its units. The sizing code must take the extracted figure, not
+the unit count, for the ramp slope.
+
+The unit's capacitance by hand is the kit's area term, 1.5 fF/um2 (cap_carea in cap_typ), times
+8.12 um x 8.12 um, plus its perimeter term, 0.04 fF/um (CJSW of cmim_core), times 32.48 um, which is
+98.90 fF + 1.30 fF = 100.20 fF. Four units give 400.8 fF and nine units of 12.8 um give 2230.3 fF. A test
+(tests/test_passive_benches.py) reads both constants from the kit's files, runs the bench on the
+schematics at tt and holds each result within 1 % of this sum. It gives 400.80 fF and 2230.27 fF. A
+wrong unit count or a factor of 2 in either term fails it.
+
+rppd_string
+-----------
+
+The offset trim takes Vref from a string of equal rppd segments between VDD and ground. The registered
+string has 75 segments of 1 um by 2.8 um, 789 ohm each and 59.2 kOhm in all at tt, close to the plan's
+60 kOhm and 24 uW. Tap k sits at (45 + k) / 75 of the string, so the 16 taps span 0.600 to 0.800
+of VDD in steps of 16 mV at 1.2 V. At ss the top tap leaves 1.08 V x 0.2 = 0.216 V for the ramp mirror,
+above the 0.18 V that the plan asks for. The span moves with bottom and top alone, which the sizing
+code can set from the characterised V_S&R.
+
+=====  =========  ===================================================
+port   direction  layer
+=====  =========  ===================================================
+TOP    inout      Metal2, at the top or bottom edge of the last stack
+TAPk   output     Metal3, at the right edge
+BOT    inout      Metal2, at the bottom edge of the first stack
+VSS    ground     Metal1, bottom side of the ptap ring
+=====  =========  ===================================================
+
+=============  ===========================  =============
+parameter      default                      range
+=============  ===========================  =============
+taps           16                           1 to 64
+bottom         45 (segments below TAP0)     1 to 512
+top            15 (segments above TAP15)    1 to 512
+stack          15 (segments in a stack)     1 to 63, odd
+width          1 um                         0.5 to 5 um
+length         2.8 um                       0.5 to 50 um
+=============  ===========================  =============
+
+The segments lie along x in stacks of 15. Even stacks rise and odd stacks fall, and the segments of a
+stack are joined on alternate sides, so with an odd count every stack enters on its left and leaves on its
+right, and the stacks are joined at their shared end row. The taps must all lie in one stack, counting the
+joints at its entry and exit. In the registered string the tapped stack is the middle one of five, and
+TAP0 and TAP15 are the joints to its neighbours. Every stack has a dummy segment at each end, with both
+heads tied to the ring, so the outer segments of every stack see the same neighbours as the inner ones.
+Each tap rises through Via1 and Via2 and runs to the right edge on its own Metal3 line, over the stacks to
+its right. The string ends leave on Metal2 through the nearest edge. The whole string sits in a ptap ring
+drawn by guard_ring, and every segment's substrate terminal is VSS. The cell is 24.0 um by 34.0 um.
+
+We draw every segment straight (b = 0), so the trap of a bent resistor's length does not arise.
+
+The tap bench (benches/rppd_string_taps.sp) puts the corner's VDD on TOP with BOT and VSS at ground and
+reports, for each tap, its ratio to v(TOP) less (45 + k) / 75, in ppm, and the tap with the largest error.
+It prints only the errors, because signoff sim shortens a summary of more than 30 figures, and a ratio is
+its ideal value plus its error.
+
+=======  ==================  ===================  ============
+corner   TAP0 error (ppm)    TAP15 error (ppm)    worst tap
+=======  ==================  ===================  ============
+tt       -0.42               -0.28                TAP0, 0.42
+ss       -0.38               -0.25                TAP0, 0.38
+ff       -0.45               -0.30                TAP0, 0.45
+=======  ==================  ===================  ============
+
+Without mismatch every tap is within 0.5 ppm of its ratio, which ranges from 0.6000 (TAP0) to 0.8000
+(TAP15) in steps of 1/75, so the extracted wiring and the segment heads add no ratio error that matters.
+signoff extracts this cell with capacitance only (parasitics = "c"), as it advises for a cell with no
+MOS, so the Metal1 joints, a few squares and about 1 ohm each, carry no resistance here. Every segment
+has one, against 789 ohm of its own.
+
+With 40 mismatch samples at tt (``signoff sim signoff/pulse_adc.toml taps --corner tt --samples 40``),
+the widest tap (``python3 -m gibladder widest``) is TAP1 with a sigma of 504 ppm, 0.60 mV at 1.2 V and
+3.8 % of a tap step. The tap sigmas lie between 434 ppm (TAP15) and 504 ppm, and the worst error of a
+sample ranges from 218 ppm to 1,328 ppm.
+
+A test runs the same deck on the schematic with seeds 1 to 40 and compares the widest tap's sigma with
+sigma_segment x sqrt(n (S - n) / S) / S, for n segments below the tap and S = 75, where sigma_segment is
+the relative sigma of one segment over the same seeds from a second deck (0.97 %). It gets 575 ppm
+against 550 ppm, a ratio of 1.04, and holds it between 0.6 and 1.4. Another holds every tap of the
+schematic within 100 ppm of its count ratio, where one segment more or less below a tap is 13,333 ppm.
+The kit's rppd mismatch draws its factors as gauss(1, 1, 1), with a mean of 1 rather than 0, and the
+segment of the second deck averages 793.0 ohm over the 40 seeds against 789.4 ohm without mismatch. A
+shift that is common to every segment moves no ratio.
