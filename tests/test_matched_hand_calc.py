@@ -6,6 +6,7 @@ import pytest
 
 from gibladder import kit, sim
 from gibladder.library import lookup
+from kit_library import section_files
 
 SAMPLES = 40
 MISMATCH_SECTION = "mos_tt_mismatch"
@@ -13,20 +14,6 @@ THRESHOLD_PARAMETER = "sg13g2_lv_nmos_delvto_mm"
 
 
 # KIT MISMATCH PARAMETERS
-def section_files(library, section):
-    """Files that one .LIB section of a kit corner library includes, in order."""
-    if not library.is_file():
-        raise FileNotFoundError(f"kit corner library {library} does not exist")
-    found = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL\s+{section}\s*$", library.read_text(),
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise ValueError(f"{library} has no section {section}")
-    names = re.findall(r"^\s*\.include\s+(\S+)\s*$", found.group(1), re.MULTILINE | re.IGNORECASE)
-    if not names:
-        raise ValueError(f"section {section} of {library} includes no file")
-    return [library.parent / name.strip("'\"") for name in names]
-
-
 def threshold_area_constant(library, section=MISMATCH_SECTION, name=THRESHOLD_PARAMETER):
     """A_VT in V um: the kit's one-device threshold sigma times sqrt(W L).
 
@@ -36,8 +23,6 @@ def threshold_area_constant(library, section=MISMATCH_SECTION, name=THRESHOLD_PA
     value = None
     scaled = False
     for path in section_files(library, section):
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}, included by section {section} of {library}, does not exist")
         text = path.read_text()
         for line in text.splitlines():
             found = re.match(rf"\s*\.param\s+{name}\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
