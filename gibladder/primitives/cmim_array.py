@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from .. import kit
 from ..cell import Cell, choice, count, counts, length, register
 from ..layout import bounds, box, pcell, pin, place, um
-from .matched import Group, centroid_grid
+from .matched import Group, centroid_grid, snap
 
 # ARRAY GEOMETRY (um, from a unit's MIM edge unless named otherwise)
 TAB_HALF = kit.TOPMETAL1_WIDTH / 2
@@ -171,10 +171,6 @@ class CmimArray(Cell):
 
         box(top, kit.PR_BOUNDARY, 0, 0, right, plate_top + BAR_HEIGHT)
         return top
-
-
-def snap(value):
-    return math.ceil(round(value / kit.GRID, 6)) * kit.GRID
 
 
 register(CmimArray())

@@ -7,6 +7,7 @@ from .. import kit
 from ..cell import Cell, count, length, register
 from ..layout import box, pcell, pin, place, to_dbu, um, via1, via2
 from .guard_ring import GuardRing
+from .matched import snap
 
 # STACK GEOMETRY (um); a segment lies along x with its body from 0 to length, heads beyond both ends
 HEAD_NEAR = 0.13                # head Metal1 from the body end
@@ -190,10 +191,6 @@ class RppdString(Cell):
             pin(top, "Metal2", net, x - LINE_WIDTH / 2, y - 0.1, x + LINE_WIDTH / 2, top_edge)
         else:
             pin(top, "Metal2", net, x - LINE_WIDTH / 2, bottom_edge, x + LINE_WIDTH / 2, y + 0.1)
-
-
-def snap(value):
-    return math.ceil(round(value / kit.GRID, 6)) * kit.GRID
 
 
 register(RppdString())
