@@ -116,6 +116,55 @@ gives a time constant of 5 ns against a 3.1 ns sampling window, so the sampling 
 times the width. That size will be set in sample_ramp together with the follower boost, against the
 settling bench (missing:bench:settling in the pending list).
 
+nand2
+-----
+
+The two-input NAND of the pulse generators and the timing generator. It is drawn on the same row template
+as inverter_tap, so the two abut in a row with shared rails and n-well. Two NMOS in series run from Y to
+VSS, and two PMOS in parallel from Y to VDD.
+
+=====  =========  ===========================================
+port   direction  layer
+=====  =========  ===========================================
+A      input      Metal1 (left of the NMOS)
+B      input      Metal1 (right of the NMOS)
+Y      output     Metal1 (bar in the gap, to the right edge)
+VDD    supply     Metal1 (top rail)
+VSS    ground     Metal1 (bottom rail)
+=====  =========  ===========================================
+
+=============  ====================================  ==============
+parameter      default                               range
+=============  ====================================  ==============
+nmos_width     0.75 um (each of the series pair)     0.3 to 8 um
+nmos_length    0.245 um                              0.13 to 2 um
+pmos_width     0.75 um (each of the parallel pair)   0.3 to 8 um
+pmos_length    0.245 um                              0.13 to 2 um
+=============  ====================================  ==============
+
+B drives the NMOS next to Y and A the one next to VSS. B is the input that arrives last in the pulse
+generators. When it rises, the A device is already on and the inner node already sits at VSS, so only Y
+has to be discharged and the delay from B is the shorter one. The default length is that of inverter_tap,
+which lets the gate delays track the ladder over PVT.
+
+The cell is 2.69 um by 4.55 um. The NMOS and the PMOS are each one PCell of two fingers, and in both the
+left finger is A and the right finger B, so each input is one poly line through the gap. LVS sees
+two devices in series and two in parallel, because the fingers of each PCell have different gates. A's
+contact sits left of the Activ and B's right of it. B's contact is placed 0.25 um below the gate bar, so
+that its landing clears the Y bar that runs over it to the right edge. The inner NMOS strip connects to
+nothing, and below a width of 0.565 um it is lengthened toward the VSS rail to meet the Metal1 area rule.
+Every pin landing is at least 0.26 um by 0.5 um, which takes a Via1.
+
+Two limits come from the layout rather than the devices:
+
+- A width must be 0.3 um or more. Narrower fingers come out of the PCell with their Activ widened at the
+  contacts, past the edge that the gate bars are placed against.
+- The two lengths may differ by 0.15 um at most. A larger difference brings the A line of one device
+  closer than the poly space to the B line of the other, where they meet in the gap.
+
+A test abuts inverter_tap, two nand2 and inverter_tap from the built GDS files and requires each rail
+and the n-well to be one piece along the row.
+
 Matched arrays
 --------------
 

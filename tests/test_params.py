@@ -33,6 +33,8 @@ def garbled(item):
 # a limit that only holds with another parameter moved along, so that the cell's own rules still hold
 COMPANIONS = {
     ("CmimArray", "rows", 16): {"groups": (32,)},
+    ("Nand2", "nmos_length", 2.0): {"pmos_length": 2.0},
+    ("Nand2", "pmos_length", 2.0): {"nmos_length": 2.0},
     ("RppdString", "taps", 64): {"stack": 63, "bottom": 63},
     ("RppdString", "stack", 1): {"taps": 2},
     ("RppdString", "bottom", 1): {"taps": 15},

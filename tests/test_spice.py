@@ -11,6 +11,7 @@ from gibladder.primitives.diff_pair import DiffPair
 from gibladder.primitives.guard_ring import GuardRing
 from gibladder.primitives.inverter_tap import InverterTap
 from gibladder.primitives.mirror_array import MirrorArray
+from gibladder.primitives.nand2 import Nand2
 from gibladder.primitives.rppd_string import RppdString
 from gibladder.primitives.transmission_gate import TransmissionGate
 
@@ -23,6 +24,8 @@ SETS = {
                                    pmos_width=2.4, pmos_length=0.5, pmos_fingers=2),
     "transmission_gate": TransmissionGate(nmos_width=1.0, pmos_width=2.0, length=0.13, fingers=2),
     "transmission_gate_4f": TransmissionGate(nmos_width=2.0, pmos_width=4.4, length=0.245, fingers=4),
+    "nand2": Nand2(nmos_width=0.75, nmos_length=0.245, pmos_width=0.75, pmos_length=0.245),
+    "nand2_wide": Nand2(name="nand2_wide", nmos_width=1.5, nmos_length=0.13, pmos_width=1.2, pmos_length=0.16),
     "mirror_array_nmos": MirrorArray(name="mirror_small", device="nmos", width=1.0, length=0.5, fingers=2,
                                      reference=1, outputs=(1, 3), rows=2),
     "diff_pair": DiffPair(width=2.0, length=0.5, fingers=1, units=1),

@@ -15,6 +15,7 @@ TIE_TO_TOP = 0.25
 LEFT = 0.57
 PAD_OFFSET = 0.32               # gate pad centre from the nearest Activ edge
 PAD_HALF = 0.13
+PAD_POLY_HALF = 0.15            # poly of the contact's via_stack
 PAD_REACH = 0.25                # pad Metal1 half height, for area
 
 
@@ -127,20 +128,24 @@ class Stack:
             else:
                 box(self.top, kit.GATPOLY, x0, y0, x1, device.bottom)
 
-    def gate_pad(self, side, y0, y1, device):
+    def gate_pad(self, side, y0, y1, device, finger=None, drop=0.0):
         """Poly bar from the fingers to a contact beside the Activ, with a Metal1 landing for a pin.
 
-        Returns the landing box.
+        finger takes a single finger rather than all of them. drop lowers the contact and its landing below
+        the bar, which frees the gap above the landing for a Metal1 bar. Returns the landing box.
         """
         layout = self.top.layout()
-        centre_y = (y0 + y1) / 2
+        gates = device.gates if finger is None else [device.gates[finger]]
+        centre_y = (y0 + y1) / 2 - drop
         if side == "left":
             centre_x = LEFT - PAD_OFFSET
-            bar = (centre_x, device.gates[-1][1])
+            bar = (centre_x, gates[-1][1])
         else:
             centre_x = LEFT + self.activ_span + PAD_OFFSET
-            bar = (device.gates[0][0], centre_x)
+            bar = (gates[0][0], centre_x)
         box(self.top, kit.GATPOLY, bar[0], y0, bar[1], y1)
+        if drop:
+            box(self.top, kit.GATPOLY, centre_x - PAD_POLY_HALF, centre_y, centre_x + PAD_POLY_HALF, y1)
         place(self.top, layout.cell(self.poly_contact_index()), centre_x, centre_y)
         landing = (centre_x - PAD_HALF, centre_y - PAD_REACH, centre_x + PAD_HALF, centre_y + PAD_REACH)
         box(self.top, kit.METAL1, *landing)
