@@ -89,3 +89,6 @@ def check_fingers(width_name, fingers_name, width, fingers):
 
 
 register(InverterTap())
+
+# the pulse generators' edge buffers and output driver, short channel so that REF[0] still forms at ss
+register(InverterTap(name="pulse_inverter", nmos_length=0.13, pmos_length=0.13))
