@@ -28,7 +28,7 @@ XR2 ref2 vdd n2 vdd 0 pulse_nand
 XR1 ref1 vdd n1 vdd 0 pulse_nand
 XR0 ref0 vdd n0 vdd 0 pulse_nand
 
-.tran 1p 9.5n
+.tran 4p 9.5n
 
 .control
 set wr_singlescale

@@ -28,8 +28,9 @@ def snap(value):
 class ReferenceTimeGenerator(Cell):
     name: str = "reference_time_generator"
     taps: int = count(16, 2, 16)
-    delay: int = count(3, 1, 7)             # inverter_tap stages on the end path of REF[taps-1:1]
+    delay: int = count(3, 3, 7)             # inverter_tap stages on the end path of REF[taps-1:1]
     short_delay: int = count(1, 1, 5)       # the same for REF[0]
+    short_loads: int = count(2, 1, 3)       # pulse_inverter loads on the first end-path stage of REF[0]
 
     def check(self):
         for name in ("delay", "short_delay"):
@@ -82,7 +83,11 @@ class ReferenceTimeGenerator(Cell):
             for step in range(1, (self.delay if index else self.short_delay) + 1):
                 found.append((f"XD{index}_{step}", "inverter_tap", (source, f"D{index}_{step}")))
                 source = f"D{index}_{step}"
-            found += [(f"XH{index}", "pulse_inverter", (f"D{index}_1", f"H{index}")),
+            found += [(f"XH{index}", "pulse_inverter", (f"D{index}_1", f"H{index}"))]
+            if not index:
+                found += [(f"XH{index}_{extra}", "pulse_inverter", (f"D{index}_1", f"H{index}_{extra}"))
+                          for extra in range(2, self.short_loads + 1)]
+            found += [
                       (f"XE{index}", "pulse_inverter", (source, f"E{index}")),
                       (f"XNA{index}", "pulse_nand", (f"E{index}", f"S{index}", f"P{index}")),
                       (f"XNB{index}", "pulse_nand", (f"E{index}", f"S{index}", f"P{index}")),
@@ -109,6 +114,11 @@ class ReferenceTimeGenerator(Cell):
                  f"XE{index}", f"XNA{index}", f"XNB{index}", f"XO{index}"]
         upper = [name if not name.startswith(f"XD{index}_") or int(name.split("_")[1]) <= length else None
                  for name in upper]
+
+        # REF[0]'s extra loads take the places of the end-path stages that it leaves out
+        if not index:
+            extras = iter(f"XH0_{extra}" for extra in range(2, self.short_loads + 1))
+            upper = [name or next(extras, None) for name in upper]
         return lower, upper
 
     def draw(self, layout):
