@@ -32,6 +32,7 @@ def garbled(item):
 
 # a limit that only holds with another parameter moved along, so that the cell's own rules still hold
 COMPANIONS = {
+    ("ReferenceTimeGenerator", "short_delay", 5): {"delay": 7},
     ("CmimArray", "rows", 16): {"groups": (32,)},
     ("Nand2", "nmos_length", 2.0): {"pmos_length": 2.0},
     ("Nand2", "pmos_length", 2.0): {"nmos_length": 2.0},

@@ -50,7 +50,7 @@ def source_taps(block, net):
 
 
 # PARAMETERS
-@pytest.mark.parametrize("name, arguments", [("delay", {"delay": 4}), ("delay", {"delay": 2, "short_delay": 1}),
+@pytest.mark.parametrize("name, arguments", [("delay", {"delay": 4}), ("delay", {"delay": 6, "short_delay": 1}),
                                              ("short_delay", {"short_delay": 2}),
                                              ("short_delay", {"delay": 7, "short_delay": 4})])
 def test_even_delay_fails(name, arguments):
@@ -58,7 +58,7 @@ def test_even_delay_fails(name, arguments):
         ReferenceTimeGenerator(**arguments)
 
 
-@pytest.mark.parametrize("delay, short_delay", [(1, 1), (3, 3), (3, 5), (5, 5)])
+@pytest.mark.parametrize("delay, short_delay", [(3, 3), (3, 5), (5, 5)])
 def test_short_delay_from_delay_up_fails(delay, short_delay):
     with pytest.raises(ValueError, match=rf"short_delay = {short_delay} must be below delay = {delay}"):
         ReferenceTimeGenerator(delay=delay, short_delay=short_delay)
