@@ -5,8 +5,8 @@ The primitives share one row template. The NMOS sits above a substrate-tie rail 
 n-well-tie rail (VDD), and the gates and the output are joined in the gap between them. Rails, n-well and
 ties run to within half a spacing of both cell edges, so cells placed side by side in a row share them.
 Every cell is 4.55 um high. Ports are labelled on Metal1 or Metal2 in the top cell, and the LEF abstract is
-written from the drawn cell. signoff judges each cell on its own, so the abutted row is judged once the
-ladder block is drawn (missing:cell:reference_time_generator in the pending list).
+written from the drawn cell. signoff judges each cell on its own, and the abutted rows are judged in the
+reference_time_generator block (see the block notes).
 
 The figures of inverter_tap and transmission_gate come from ``make figures`` run on 2026-12-22 at commit
 3bd884a, those of mirror_array and diff_pair from the same target at commit 6ce170c, and those of
@@ -486,3 +486,14 @@ schematic within 100 ppm of its count ratio, where one segment more or less belo
 The kit's rppd mismatch draws its factors as gauss(1, 1, 1), with a mean of 1 rather than 0, and the
 segment of the second deck averages 793.0 ohm over the 40 seeds against 789.4 ohm without mismatch. A
 shift that is common to every segment moves no ratio.
+
+pulse_inverter and pulse_nand
+-----------------------------
+
+Two more sizes of the row template, used only in the pulse generators of reference_time_generator.
+pulse_inverter is inverter_tap at a 0.13 um channel (1.73 um wide). pulse_nand is nand2 with 0.95 um series
+NMOS and 0.55 um PMOS, both at 0.13 um (2.46 um wide). Two pulse_nand cells in parallel form each
+generator's NAND. Their ports are those of inverter_tap and nand2. The strong series pull-down is what lets
+the short REF[0] pulse reach the rail, and the weaker pull-up sets how far every pulse is stretched. Both
+cells pass drc, lvs, pex and lef on their own, and their delays are not characterised apart from the block.
+
