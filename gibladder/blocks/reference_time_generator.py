@@ -31,6 +31,9 @@ class ReferenceTimeGenerator(Cell):
     delay: int = count(3, 3, 7)             # inverter_tap stages on the end path of REF[taps-1:1]
     short_delay: int = count(1, 1, 5)       # the same for REF[0]
     short_loads: int = count(2, 1, 3)       # pulse_inverter loads on the first end-path stage of REF[0]
+    first_load: int = count(1, 0, 2)        # the same on every other generator
+    second_load: int = count(1, 0, 2)       # inverter_tap loads on the second end-path stage
+    second_trim: int = count(1, 0, 2)       # pulse_inverter loads on the same stage
 
     def check(self):
         for name in ("delay", "short_delay"):
@@ -83,12 +86,10 @@ class ReferenceTimeGenerator(Cell):
             for step in range(1, (self.delay if index else self.short_delay) + 1):
                 found.append((f"XD{index}_{step}", "inverter_tap", (source, f"D{index}_{step}")))
                 source = f"D{index}_{step}"
-            found += [(f"XH{index}", "pulse_inverter", (f"D{index}_1", f"H{index}"))]
-            if not index:
-                found += [(f"XH{index}_{extra}", "pulse_inverter", (f"D{index}_1", f"H{index}_{extra}"))
-                          for extra in range(2, self.short_loads + 1)]
-            found += [
-                      (f"XE{index}", "pulse_inverter", (source, f"E{index}")),
+            found += [(name, "pulse_inverter", (f"D{index}_1", name[1:])) for name in self.first_loads(index)]
+            if index:
+                found += [(name, cell, (f"D{index}_2", name[1:])) for name, cell in self.second_loads(index)]
+            found += [(f"XE{index}", "pulse_inverter", (source, f"E{index}")),
                       (f"XNA{index}", "pulse_nand", (f"E{index}", f"S{index}", f"P{index}")),
                       (f"XNB{index}", "pulse_nand", (f"E{index}", f"S{index}", f"P{index}")),
                       (f"XO{index}", "pulse_inverter", (f"P{index}", f"REF[{index}]"))]
@@ -103,23 +104,30 @@ class ReferenceTimeGenerator(Cell):
         return "\n".join(lines + [".ends", ""])
 
 
+    def first_loads(self, index):
+        return [f"XH{index}_{step}" for step in range(1, (self.first_load if index else self.short_loads) + 1)]
+
+    def second_loads(self, index):
+        return ([(f"XM{index}_{step}", "inverter_tap") for step in range(1, self.second_load + 1)] +
+                [(f"XT{index}_{step}", "pulse_inverter") for step in range(1, self.second_trim + 1)])
+
     # LAYOUT
     def slot_rows(self, index):
-        """Instance names of one tap pair and its pulse generator: the ladder row, then the row above."""
+        """Instance names of one tap pair and its pulse generator: the ladder row, then the row above.
+
+        REF[0]'s generator keeps the places of the regular one, so that every slot has the same width, and
+        its extra loads fill the places of the stages that it leaves out.
+        """
         stage = 2 * (self.taps - index)
-        length = self.delay if index else self.short_delay
         lower = [f"XL{stage - 1}", f"XDA{stage - 1}", f"XDB{stage - 1}", f"XL{stage}", f"XBA{index}",
                  f"XBB{index}", f"XS{index}"]
-        upper = [f"XD{index}_1", f"XH{index}", *[f"XD{index}_{step}" for step in range(2, self.delay + 1)],
+        upper = [f"XD{index}_1", *[f"XH{index}_{step}" for step in range(1, self.first_load + 1)],
+                 f"XD{index}_2", *[name for name, _ in self.second_loads(index)],
+                 *[f"XD{index}_{step}" for step in range(3, self.delay + 1)],
                  f"XE{index}", f"XNA{index}", f"XNB{index}", f"XO{index}"]
-        upper = [name if not name.startswith(f"XD{index}_") or int(name.split("_")[1]) <= length else None
-                 for name in upper]
-
-        # REF[0]'s extra loads take the places of the end-path stages that it leaves out
-        if not index:
-            extras = iter(f"XH0_{extra}" for extra in range(2, self.short_loads + 1))
-            upper = [name or next(extras, None) for name in upper]
-        return lower, upper
+        present = {name for name, _, _ in self.netlist()}
+        extras = iter(name for name in self.first_loads(index) if name not in upper)
+        return lower, [name if name in present else next(extras, None) for name in upper]
 
     def draw(self, layout):
         top = layout.create_cell(self.name)
