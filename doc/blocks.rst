@@ -30,14 +30,23 @@ Each pulse generator splits into a start path and an end path from its two buffe
 
 - Start path: one inverter_tap stage, which gives a rising edge to the B inputs of the NAND.
 - End path: three inverter_tap stages and one pulse_inverter, which give a falling edge to the A inputs.
-  The first stage also drives a pulse_inverter dummy.
+  The first stage also drives a pulse_inverter dummy, and the second an inverter_tap and a pulse_inverter
+  dummy.
 - The NAND is two pulse_nand cells in parallel, and a pulse_inverter drives REF.
 
 The pulse width is the delay difference between the two paths. Because the end path is made of the
-ladder's own inverters, the width follows the tap delay over PVT. REF[0] has the same start path, but its
-end path leaves out two inverter_tap stages, so the pulse ends about half a tap earlier (finding 1 of the
-design review). Its first end-path stage drives two pulse_inverter dummies instead of one, because with
-one dummy the quarter-tap pulse collapses on the extracted block (0.09 T_tap at tt).
+ladder's own inverters and their inputs, the width follows the tap delay over PVT. REF[0] has the same
+start path, but its end path leaves out the second and third stages, so its pulse ends half a tap earlier
+than the others (finding 1 of the design review). The dummies on the second stage set that difference to
+half a tap.
+
+The plan asks for 0.75 and 0.25 T_tap. On the extracted block a REF[0] pulse below about 0.3 T_tap
+collapses, because its NAND output has no time to reach the rail: with one end-path dummy REF[0] came out
+at 0.09 T_tap, and with a faster start stage at 0.15 T_tap. REF[0]'s first stage therefore drives two
+dummies, which keeps its pulse at 0.38 T_tap, and the second-stage dummies widen the others to 0.90 T_tap,
+so that REF[0] still ends half a tap early. The input pulse must then be narrower than the plan's
+0.75 T_tap + 2 delta by the same 0.15 T_tap, so that W_in + W_ref - 2 delta stays at 1.5 T_tap. The widths
+are listed as miss:ref_pulse_widths.
 
 The NAND and the output driver use the 0.13 um channel, so that they are fast against the short REF[0]
 pulse. Their delays cancel between the start and the end of every pulse, except for the NAND's rise and
@@ -50,12 +59,12 @@ Each tap pair and its pulse generator form one slot of two rows. The rows are mi
 band. The lower row holds the two ladder stages, the odd-tap dummies, the two buffers and the start stage.
 The upper row holds the end path, the NAND pair (the second one mirrored, so that the B inputs meet) and
 the output driver. All 16 slots have the width of the longest one and are placed side by side, so that every
-tap wire has the same length and the same loads. REF[0]'s slot places its second dummy where the end-path
-stages of the other slots sit.
+tap wire has the same length and the same loads. REF[0]'s slot places its second dummy where the second end-path
+stage of the other slots sits.
 
 Each net is a Metal3 track over the cells, reached from each pin by a Via1, a vertical Metal2 stub and a
 Via2. The router picks the track nearest to the pins that clears the other nets' Metal2 by the spacing
-rule. Metal2 straps at both ends join the VSS rails. The block is 257.8 um by 9.1 um (2346 um2).
+rule. Metal2 straps at both ends join the VSS rails. The block is 315.0 um by 9.1 um (2866 um2).
 
 Figures
 ~~~~~~~
@@ -65,31 +74,26 @@ loads every REF with a pulse_nand input. gibladder.pulses reads the waveforms an
 are at VDD/2, and the starts are taken from the rising edge of CLK_REF.
 
 The table comes from ``signoff sim signoff/pulse_adc.toml ref_pulses --corner CORNER`` (signoff 1.6c) on the
-netlist extracted with RC parasitics, at commit 84b3965.
+netlist extracted with RC parasitics, at commit 8c22eb3.
 
-=======  ============  ===========  ==============  ============  ===================  ==========
-corner   tap_delay_ps  spread (ps)  REF[15] start   REF[15:1]     REF[15:1] width      REF[0]
-                                    (ps)            width (ps)    / T_tap              width / T_tap
-=======  ============  ===========  ==============  ============  ===================  ==========
-tt       275.1         6.8          464.8           199.0..200.0  0.723..0.727         0.363
-ss       427.8         11.1         731.7           316.5..318.0  0.740..0.743         0.357
-ff       187.9         4.5          313.7           132.9..133.8  0.707..0.712         0.359
-=======  ============  ===========  ==============  ============  ===================  ==========
+=======  ============  ===========  =============  ============  ===========  ===========  ===========
+corner   tap_delay_ps  spread (ps)  REF[15] start  REF[15:1]     REF[15:1]    REF[0]       REF[0] end
+                                    (ps)           width (ps)    / T_tap      / T_tap      early / T_tap
+=======  ============  ===========  =============  ============  ===========  ===========  ===========
+tt       277.7         7.3          467.8          249.8..251.1  0.900..0.905  0.379       0.52
+ss       431.6         11.0         736.2          397.2..399.6  0.921..0.926  0.376       0.55
+ff       189.6         5.1          315.7          168.0..169.3  0.886..0.893  0.373       0.52
+=======  ============  ===========  =============  ============  ===========  ===========  ===========
 
-The plan's targets are T_tap = 250, 390 and 168 ps. The extracted ladder is 10 % slower at tt, mostly from
-the tap wires, which run the width of a slot (16.1 um).
+The plan's targets are T_tap = 250, 390 and 168 ps. The extracted ladder is 11 % slower at tt, mostly from
+the tap wires, which run the width of a slot (19.4 um). The ratio of every width to T_tap moves by less
+than 0.04 over the corners, and REF[0] ends 0.52 to 0.55 T_tap before the others, inside the window of 0.4
+to 0.6 T_tap that latch 0 allows.
 
-The spread is set by the last spacing (REF[1] to REF[0]), which is about 6 ps longer than the others at tt.
+The spread is set by the last spacing (REF[1] to REF[0]), which is about 7 ps longer than the others at tt.
 The short REF[0] pulse starts later at the output, because its NAND output has less time to fall.
 
-The widths of REF[15:1] stay within 0.70 to 0.75 T_tap at the three corners. REF[0] is 0.36 T_tap, not the
-plan's 0.25, so it ends 0.36 T_tap rather than half a tap before the others. This is listed as
-miss:ref0_quarter_tap. The latch 0 window W_in + W_ref0 - 2 delta would then be about 1.14 T_tap, above its
-window of 0.9 to 1.1. Faster pulse-shaping gates, with a shorter NAND output net, are needed before REF[0]
-can sit at a quarter tap with margin from the collapse.
-
-The 40-sample mismatch run of this bench has not been made yet (``make figures`` runs it). One extracted
-run takes about 4 minutes on one core.
+MISMATCH_TABLE
 
 Checks
 ~~~~~~
@@ -98,11 +102,12 @@ tests/test_ladder_hand.py runs the bench on the schematic netlists at tt:
 
 - The tap delay agrees with the inverter_tap delay bench within 5 % (267.8 ps against 271.7 ps), because
   both load every stage with the next stage and two inverter inputs.
-- The widths of REF[15:1] are 0.75 T_tap within 0.08, a count of one and a half inverter delays out of the
-  two in a tap.
+- REF[0] ends half a tap, within 0.08 T_tap, before the others, which is the two end-path stages that it
+  leaves out.
 - The REF[15] and REF[0] starts agree with ngspice's own measures within 1 ps.
-- REF[0] is held at 0.25 T_tap and its end half a tap early. Both cases fail with the two-dummy REF[0]
-  (0.45 T_tap on the schematic) and are kept as expected failures under miss:ref0_quarter_tap.
+- The widths are held at the plan's 0.75 and 0.25 T_tap, a count of one and a half and one half of the two
+  inverter delays in a tap. Both cases fail with this design (0.96 and 0.45 T_tap on the schematic) and are
+  kept as expected failures under miss:ref_pulse_widths.
 
 The planted fault tap_short (tests/faults/tap_short.patch) routes TAP5 and TAP6 as one net in the layout
 generator, and signoff's lvs must fail on it.

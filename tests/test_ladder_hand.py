@@ -66,16 +66,16 @@ def test_tap_delay_matches_the_cell_bench(tmp_path, ladder):
 
 # PULSE WIDTHS
 @pytest.mark.parametrize("name", ["ref_ratio_min", "ref_ratio_max"])
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:ref_pulse_widths")
 def test_reference_width_is_one_and_a_half_inverters(ladder, name):
     assert ladder["figures"][name] == pytest.approx(0.75, abs=0.08)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:ref0_quarter_tap")
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:ref_pulse_widths")
 def test_ref0_width_is_half_an_inverter(ladder):
     assert ladder["figures"]["ref0_ratio"] == pytest.approx(0.25, abs=0.06)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:ref0_quarter_tap")
 def test_ref0_ends_half_a_tap_early(ladder):
     widths = widths_ps(ladder["time"], ladder["signals"], ladder["vdd"])
     figures = ladder["figures"]
