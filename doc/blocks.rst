@@ -93,7 +93,29 @@ to 0.6 T_tap that latch 0 allows.
 The spread is set by the last spacing (REF[1] to REF[0]), which is about 7 ps longer than the others at tt.
 The short REF[0] pulse starts later at the output, because its NAND output has less time to fall.
 
-MISMATCH_TABLE
+With mismatch, ``signoff sim signoff/pulse_adc.toml ref_pulses --corner tt --samples 40`` at commit 8c22eb3
+gives the ranges and the standard deviations over the 40 fixed-seed samples below. The two sd figures are
+the standard deviations within one sample, over the 15 spacings and over the 15 widths of REF[15:1].
+
+=====================  ===============  ==========
+figure                 range            sigma
+=====================  ===============  ==========
+tap_delay_ps           275.9..280.3     1.2 ps
+tap_spacing_sd_ps      3.8..9.8         1.4 ps
+tap_delay_spread_ps    10.8..34.4       5.4 ps
+ref15_start_ps         460.8..475.7     3.8 ps
+ref0_start_ps          4604.9..4672.7   18.0 ps
+ref_width_sd_ps        2.7..8.4         1.2 ps
+ref_width_min_ps       230.5..248.2     3.9 ps
+ref_width_max_ps       255.6..271.4     3.8 ps
+ref0_width_ps          70.4..127.0      11.8 ps
+ref0_ratio             0.253..0.458     0.044
+=====================  ===============  ==========
+
+A single tap spacing therefore varies by about 6 ps (one sigma), 0.04 of the 139 ps LSB in time, and the
+start of REF[0] wanders by 18 ps from the sum of all 15 spacings. REF[0] formed in every sample, and its
+width is the least steady figure of the block (sigma 0.044 T_tap), because it sits near the width where the
+pulse collapses.
 
 Checks
 ~~~~~~
