@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -16,7 +15,7 @@ PAD = (0.145, 0.10)             # half sizes of the Via1 and Via2 pads on Metal2
 STUB_MIN = 0.75                 # a Metal2 stub shorter than this fails the 0.144 um2 area rule
 STRAP = 1.2                     # VSS strap at each end of the block
 BAR_MIN = 0.25                  # a Metal1 pin thinner than this gets a landing for the Via1 pad
-WIDE_BAR = 0.6
+WIDE_BAR = 0.6                  # a Metal1 pin wider than this takes its via at one end
 SPACER = 0.2                    # keeps the output driver's input via clear of the NAND's A via
 
 
@@ -102,7 +101,6 @@ class ReferenceTimeGenerator(Cell):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
         return "\n".join(lines + [".ends", ""])
-
 
     def first_loads(self, index):
         return [f"XH{index}_{step}" for step in range(1, (self.first_load if index else self.short_loads) + 1)]
