@@ -100,5 +100,5 @@ class Nand2(Cell):
 register(Nand2())
 
 # Two of these in parallel make the pulse generators' NAND. The strong series pull-down is what lets the
-# quarter-tap REF[0] pulse reach the rail, and the ratio of the pull-up sets how far every pulse is stretched.
+# short REF[0] pulse reach the rail, and the weaker pull-up sets how far every pulse is stretched.
 register(Nand2(name="pulse_nand", nmos_width=0.95, pmos_width=0.55, nmos_length=0.13, pmos_length=0.13))
