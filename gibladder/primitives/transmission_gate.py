@@ -69,3 +69,6 @@ class TransmissionGate(Cell):
 
 
 register(TransmissionGate())
+
+# the flip-flop's four gates, one finger each
+register(TransmissionGate(name="dff_gate", nmos_width=0.5, pmos_width=0.5, fingers=1))

@@ -1,0 +1,34 @@
+from dataclasses import dataclass
+
+from ..cell import Cell, register
+
+
+@dataclass(frozen=True)
+class NandLatch(Cell):
+    """Dynamic NAND latch (Katic et al., Fig. 5): X is precharged, and discharges only while IN and REF overlap.
+
+    The keeper closes a loop with the X inverter, so that a node left part way by an overlap near the minimum
+    resolves to one rail instead of holding OUT between them.
+    """
+
+    name: str = "nand_latch"
+
+    ports = ("IN", "REF", "PRE_B", "OUT", "VDD", "VSS")
+    directions = {"IN": "INPUT", "REF": "INPUT", "PRE_B": "INPUT", "OUT": "OUTPUT"}
+
+    def netlist(self):
+        return [("XS", "dynamic_nand", ("IN", "REF", "PRE_B", "X")),
+                ("XI", "pulse_inverter", ("X", "Y")),
+                ("XK", "keeper_inverter", ("Y", "X")),
+                ("XO", "nand2", ("PRE_B", "Y", "OUT"))]
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
+        return "\n".join(lines + [".ends", ""])
+
+    def draw(self, layout):
+        raise NotImplementedError(f"{self.name} has no layout yet")
+
+
+register(NandLatch())
