@@ -97,7 +97,7 @@ register(InverterTap(name="pulse_inverter", nmos_length=0.13, pmos_length=0.13))
 register(InverterTap(name="keeper_inverter", nmos_width=0.3, nmos_length=1.0, pmos_width=0.3, pmos_length=1.0))
 
 # the latch bank's precharge and capture clock drivers, each into 16 cells and the length of the bank
-register(InverterTap(name="bank_driver", nmos_width=4.0, nmos_length=0.13, nmos_fingers=4,
+register(InverterTap(name="bank_driver", nmos_width=4.0, nmos_length=0.13, nmos_fingers=8,
                      pmos_width=8.0, pmos_length=0.13, pmos_fingers=8))
 register(InverterTap(name="bank_predriver", nmos_width=1.0, nmos_length=0.13, nmos_fingers=2,
                      pmos_width=2.0, pmos_length=0.13, pmos_fingers=2))

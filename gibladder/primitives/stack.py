@@ -12,6 +12,7 @@ GAP = 0.85                      # NMOS Activ top to PMOS Activ bottom
 WELL_EDGE = 0.40                # n-well edge above the NMOS Activ
 PMOS_TO_TIE = 0.50
 TIE_TO_TOP = 0.25
+ROW = 4.55                      # height of the ladder row; a cell with smaller devices is padded above its PMOS
 LEFT = 0.57
 PAD_OFFSET = 0.32               # gate pad centre from the nearest Activ edge
 PAD_HALF = 0.13
@@ -76,8 +77,8 @@ class Stack:
         self.nmos = self.put(n_cell, LEFT, n_y, n_width)
         self.pmos = self.put(p_cell, LEFT, p_y, p_width)
         self.gap_base = self.nmos.top
-        tie_y = self.pmos.top + PMOS_TO_TIE
-        self.height = self.snap(tie_y + NTAP + TIE_TO_TOP)
+        self.height = self.snap(max(self.pmos.top + PMOS_TO_TIE + NTAP + TIE_TO_TOP, ROW))
+        tie_y = self.height - TIE_TO_TOP - NTAP
         self.rails(tie_y)
 
     @staticmethod
