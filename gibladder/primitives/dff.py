@@ -1,6 +1,14 @@
 from dataclasses import dataclass
 
 from ..cell import Cell, register
+from ..rows import Row
+from .stack import ROW
+
+# TRACKS, um; the clock nets reach the enable pads below the gates and the inverted ones above
+CLOCK_LOW = (0.70, 1.12)                # CKB, CK
+CLOCK_HIGH = (3.22, 3.64)
+CLK_TRACK = 2.80                        # apart from D, so that a bank's clock line can run over every CLK
+D_TRACK = 4.06
 
 
 @dataclass(frozen=True)
@@ -30,7 +38,23 @@ class Dff(Cell):
         return "\n".join(lines + [".ends", ""])
 
     def draw(self, layout):
-        raise NotImplementedError(f"{self.name} has no layout yet")
+        top = layout.create_cell(self.name)
+        row = Row(top, ROW)
+        for name, cell, nets in self.netlist():
+            row.put(name, cell, nets)
+
+        # CLOCKS, each on a track below and one above, joined through its inverter's output
+        row.route("CKB", (CLOCK_LOW[0], CLOCK_HIGH[0]), join=("XC1", "OUT"))
+        row.route("CK", (CLOCK_LOW[1], CLOCK_HIGH[1]), join=("XC2", "OUT"))
+
+        # DATA
+        for net in ("M", "S", "MB", "MF", "SF"):
+            row.route(net)
+        row.route("CLK", CLK_TRACK, port=True)
+        row.route("D", D_TRACK, port=True)
+        row.route("Q", port=True)
+        row.finish()
+        return top
 
 
 register(Dff())

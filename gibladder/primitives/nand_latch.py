@@ -1,6 +1,13 @@
 from dataclasses import dataclass
 
 from ..cell import Cell, register
+from ..rows import Row
+from .stack import ROW
+
+# TRACKS, um, where the latch bank's Metal4 lines reach IN, OUT and PRE_B
+IN_TRACK = 1.12
+OUT_TRACK = 3.64
+PRE_TRACK = 4.06
 
 
 @dataclass(frozen=True)
@@ -28,7 +35,18 @@ class NandLatch(Cell):
         return "\n".join(lines + [".ends", ""])
 
     def draw(self, layout):
-        raise NotImplementedError(f"{self.name} has no layout yet")
+        top = layout.create_cell(self.name)
+        row = Row(top, ROW)
+        for name, cell, nets in self.netlist():
+            row.put(name, cell, nets)
+        row.route("PRE_B", PRE_TRACK, port=True)
+        row.route("IN", IN_TRACK, port=True)
+        row.route("OUT", OUT_TRACK, port=True)
+        row.route("X")
+        row.route("Y")
+        row.route("REF", port=True)
+        row.finish()
+        return top
 
 
 register(NandLatch())
