@@ -84,8 +84,8 @@ port   direction  layer
 =====  =========  =====================
 A      inout      Metal2
 B      inout      Metal2
-EN     input      Metal1 (left)
-EN_B   input      Metal1 (right)
+EN     input      Metal1 (left, below the NMOS gate)
+EN_B   input      Metal1 (right, above the PMOS)
 VDD    supply     Metal1 (top rail)
 VSS    ground     Metal1 (bottom rail)
 =====  =========  =====================
@@ -97,7 +97,9 @@ NMOS            1.0 um  0.13    2
 PMOS            2.0 um  0.13    2
 ==============  ======  ======  =======
 
-The cell is 2.46 um by 4.55 um. The on-resistance bench (benches/transmission_gate_ron.sp) holds A and B
+The cell is 2.46 um by 4.55 um. The gate pads share their gap bands with the A and B bars, so each pad is
+carried on Metal1 past its device, EN down beside the NMOS and EN_B up beside the PMOS. The pin is the
+0.30 um at the end, where a Via1 lands clear of the bars. The on-resistance bench (benches/transmission_gate_ron.sp) holds A and B
 10 mV apart, sweeps their common level from 0.4 V to 0.9 V with the gate fully on at the corner's supply,
 and reports the largest and smallest resistance over the sweep.
 
@@ -497,3 +499,73 @@ generator's NAND. Their ports are those of inverter_tap and nand2. The strong se
 the short REF[0] pulse reach the rail, and the weaker pull-up sets how far every pulse is stretched. Both
 cells pass drc, lvs, pex and lef on their own, and their delays are not characterised apart from the block.
 
+
+Latch bank sizes
+----------------
+
+Four more sizes of the row template serve the latch bank. Cells whose devices are smaller than the ladder
+inverter's are padded above the PMOS to the 4.55 um row, so every cell of the bank abuts every other.
+
+===============  ==========================  ==================  ============================================
+cell             NMOS                        PMOS                use
+===============  ==========================  ==================  ============================================
+keeper_inverter  0.3 um, L 1.0 um            0.3 um, L 1.0 um    hold loop on the latch's node X
+dff_gate         0.5 um, L 0.13 um           0.5 um, L 0.13 um   the four transmission gates of the dff
+bank_predriver   1.0 um in 2, L 0.13 um      2.0 um in 2         first stage of the PRE_B and CK drivers
+bank_driver      4.0 um in 8, L 0.13 um      8.0 um in 8         PRE_B and CK, each into 16 cells
+===============  ==========================  ==================  ============================================
+
+keeper_inverter and the drivers are inverter_tap sizes, dff_gate is a transmission_gate size. The keeper is
+long and narrow so that the series NMOS pair of the latch overcomes it from either rail.
+
+Composite cells
+---------------
+
+nand_latch and dff are rows of the cells above, wired by the row router of gibladder.rows. Each net runs on
+one Metal3 track over the row, reached from every pin by a Via1, a vertical Metal2 stub and a Via2. A net
+that must reach pins below and above the gate bars of a transmission gate runs on two tracks, joined by one
+stub through the output bar of the inverter that drives it. The Metal2 bars of the transmission gates are
+obstacles to the router, so a stub that would pass within the spacing of a bar takes another track. Ports
+are Metal3 pieces on their tracks, and the track of each port is fixed where the latch bank's Metal4 lines
+must reach it.
+
+nand_latch
+~~~~~~~~~~
+
+The dynamic NAND latch of the paper's Fig. 5. PRE_B low charges X to VDD through the dynamic_nand's PMOS and
+holds OUT high through the nand2. With PRE_B high, X discharges only while IN and REF are both high. The
+pulse_inverter on X and the keeper_inverter back onto X form a loop, so a node left part way by an overlap
+near the smallest one resolves to one rail instead of leaving OUT between them.
+
+=====  =========  ==================================
+port   direction  layer and track
+=====  =========  ==================================
+IN     input      Metal3, y = 1.12 um
+REF    input      Metal3, beside the dynamic_nand
+PRE_B  input      Metal3, y = 4.06 um
+OUT    output     Metal3, y = 3.64 um
+VDD    supply     Metal1 (top rail)
+VSS    ground     Metal1 (bottom rail)
+=====  =========  ==================================
+
+The row is dynamic_nand, pulse_inverter, keeper_inverter and nand2, 9.48 um by 4.55 um.
+
+dff
+~~~
+
+A static master-slave flip-flop on transmission gates, capturing D at the rising edge of CLK. Two
+pulse_inverter stages make the local clocks CKB and CK. The master gate passes D while CLK is low, and the
+slave gate passes the master while CLK is high. Each latch holds through an inverter_tap and a second gate.
+
+=====  =========  ==================================
+port   direction  layer and track
+=====  =========  ==================================
+D      input      Metal3, y = 4.06 um
+CLK    input      Metal3, y = 2.80 um
+Q      output     Metal3
+VDD    supply     Metal1 (top rail)
+VSS    ground     Metal1 (bottom rail)
+=====  =========  ==================================
+
+The row is two pulse_inverter clock stages, then gate, inverter, inverter and gate for the master and the
+same for the slave, 18.41 um by 4.55 um. It fits the 19.42 um slot of the ladder.
