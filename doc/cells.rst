@@ -497,3 +497,71 @@ generator's NAND. Their ports are those of inverter_tap and nand2. The strong se
 the short REF[0] pulse reach the rail, and the weaker pull-up sets how far every pulse is stretched. Both
 cells pass drc, lvs, pex and lef on their own, and their delays are not characterised apart from the block.
 
+
+dynamic_nand
+------------
+
+The precharged NAND stage of nand_latch. While PRE_B is low, the PMOS holds Y at VDD. When PRE_B rises, Y
+is released and discharges through the two NMOS in series only while A and B are both high. B drives the
+NMOS next to Y and A the one next to VSS, as in nand2.
+
+=====  =========  ==================================  ============================
+port   direction  layer                               pin box (um)
+=====  =========  ==================================  ============================
+A      input      Metal1 (left of the NMOS)           0.12 1.65 0.38 2.15
+B      input      Metal1 (right of the NMOS)          2.08 1.40 2.34 1.90
+PRE_B  input      Metal1 (right, beside the PMOS)     2.08 3.27 2.34 3.57
+Y      output     Metal1 (bar in the gap)             1.15 2.10 1.82 2.36
+VDD    supply     Metal1 (top rail)                   0 3.825 2.46 4.225
+VSS    ground     Metal1 (bottom rail)                0 0 2.46 0.40
+=====  =========  ==================================  ============================
+
+=============  ======================================  ====================
+parameter      default                                 range
+=============  ======================================  ====================
+nmos_width     0.8 um (each of the series pair)        0.3 to 4 um
+nmos_length    0.13 um                                 0.13 to 1 um
+pmos_width     1.0 um (both fingers together)          0.6 to 4 um
+pmos_length    0.13 um                                 0.13 to 1 um
+=============  ======================================  ====================
+
+The cell is 2.46 um by 4.55 um and holds no Metal2. The NMOS is one PCell of two fingers, A on the left
+beside the VSS strip and B on the right beside the Y strip. The inner strip connects to nothing and is
+lengthened toward the VSS rail below a width of 0.565 um, as in nand2. We fold the PMOS into two fingers
+of 0.5 um, with Y on the middle strip and VDD on both outer ones. As one finger of 1 um above the 0.8 um
+NMOS fingers, it would push the n-well tie up and make the cell 4.85 um high, off the ladder row.
+
+PRE_B drives only the PMOS, so its poly must not meet the NMOS lines. The NMOS lines end in the gate bar
+low in the gap, and the PMOS lines come down to a second bar 0.25 um above it, which runs to a contact right
+of the Activ. B's contact is placed 0.25 um below its gate bar, so that its landing clears the PRE_B
+landing above it. PRE_B is carried up on Metal1 beside the PMOS, and its pin is the top 0.30 um of that
+run, 0.18 um below the n-tap's Activ and 0.255 um below the VDD rail. Y is a 0.26 um bar in the gap from the
+PMOS drain to the right NMOS strip, 0.19 um under the PMOS source strips.
+
+The cells that place dynamic_nand put a Via1 at the centre of each pin box, with a Metal2 pad of 0.29 um by
+0.20 um, and run a 0.29 um Metal2 stub from it to a Metal3 track. Every pad keeps 0.21 um from the others.
+B's stub can run straight down and PRE_B's straight up, and A's and Y's either way. Every signal pin is at
+least 0.26 um in both directions, so none needs a landing added. The right margin is 0.57 um, like the
+left one, because the pads on B and PRE_B then keep half the Metal2 space to the edge, and a cell to the
+right has its own gate pad as close to its left edge.
+
+Every finger must be 0.3 um or more, as in nand2, so pmos_width starts at 0.6 um and its half must lie on
+the 5 nm grid. The lengths are free of each other, because the NMOS and PMOS poly lines do not meet. The
+cell keeps the row height while nmos_width + pmos_width / 2 is 1.5 um or less, and grows taller above that.
+
+At commit d03e809, ``signoff run signoff/pulse_adc.toml --only drc,lvs,pex,lef`` (signoff 1.6c) gives these
+results for the cell.
+
+=====  ========================================================
+check  result
+=====  ========================================================
+drc    no violation
+lvs    3 devices and 6 ports match
+pex    1.781 fF and no resistors of wiring
+lef    6 pins, 2.46 by 4.55 um, no metal outside a PIN or OBS
+=====  ========================================================
+
+The extracted PMOS fingers appear as two devices of 0.5 um, which LVS matches to the ng = 2 device of the
+schematic. No bench characterises the cell yet. tests/test_dynamic_nand.py checks the pin boxes of the built
+GDS against the routing rule above and abuts the cell with inverter_tap and nand2 to check that rails and
+n-well stay whole.
