@@ -5,7 +5,8 @@ import pytest
 
 from gibladder.library import REGISTRY
 
-PIN_LAYERS = {"Metal1": ((8, 2), (8, 25)), "Metal2": ((10, 2), (10, 25)), "Metal3": ((30, 2), (30, 25))}
+PIN_LAYERS = {"Metal1": ((8, 2), (8, 25)), "Metal2": ((10, 2), (10, 25)), "Metal3": ((30, 2), (30, 25)),
+              "Metal4": ((50, 2), (50, 25)), "Metal5": ((67, 2), (67, 25))}
 BOUNDARY = (189, 4)
 
 SMALL = """MACRO small
