@@ -133,3 +133,57 @@ tests/test_ladder_hand.py runs the bench on the schematic netlists at tt:
 
 The planted fault tap_short (tests/faults/tap_short.patch) routes TAP5 and TAP6 as one net in the layout
 generator, and signoff's lvs must fail on it.
+
+latch_bank
+----------
+
+The time comparators of the converter (Katic et al., sections 2 and 3). Sixteen nand_latch cells share
+IN_PULSE, and latch k takes REF[k]. A latch is precharged before every conversion, and discharges only if
+the input pulse and its reference pulse overlap by at least delta. Sixteen dff cells capture the latch
+outputs at the rising edge of CLK_SMPL, so D[k] is 0 for every latch that the input pulse overlapped and 1
+for the rest.
+
+==========  =========  ===============================================================
+port        direction  function
+==========  =========  ===============================================================
+CLK_REF     input      ladder clock, whose rising edge starts the precharge pulse
+CLK_SMPL    input      capture clock, rising edge
+IN_PULSE    input      input pulse, active high, Metal4 at the root of the input tree
+REF[15:0]   input      reference pulses, Metal3 in line with the ladder's REF outputs
+D[15:0]     output     captured word, Metal3 over each flip-flop
+VDD         supply     Metal1, the band between the two rows
+VSS         ground     Metal1, the outer rails of both rows
+==========  =========  ===============================================================
+
+Circuit
+~~~~~~~
+
+The precharge pulse (the paper's CLK_REF,pulse) is a pulse_nand of CLK_REF and CLK_REF delayed and inverted
+by three inverter_tap stages, so it is active low for about three inverter delays after each rising edge of
+CLK_REF and scales with the ladder over PVT. A bank_predriver and a bank_driver carry it to the 16 latches as
+PRE_B. CLK_SMPL reaches the 16 flip-flops through the same pair of drivers. The precharge ends before REF[15]
+begins, and it starts a whole sampling window after the capture of the previous word.
+
+The latch's series NMOS pair is 0.8 um each at 0.13 um, and its precharge PMOS 1.0 um. With a 0.5 um PMOS the
+precharge could not flip a latch that the previous conversion had discharged against its keeper, and every
+following word came out wrong. delta is set by node X's capacitance against the current of the series pair,
+and the plan needs it between 0.175 and 0.23 T_tap.
+
+Layout
+~~~~~~
+
+The bank has two rows, mirrored about a shared VDD band like the ladder. The lower row holds the latches and,
+at the left end, the precharge pulse generator and both drivers. The upper row holds the flip-flops. Latch k
+sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um pitch, so that the bank's REF[k] pin
+is 6.85 um to the right of the ladder's REF[k] pin when the two blocks share their left edges at that
+offset. Each flip-flop is placed so that its D pin is directly above its latch's OUT pin, and a Metal5 riser
+joins them.
+
+PRE_B and the capture clock are Metal4 lines along their rows, each reaching every cell's pin through a
+Via3. IN_PULSE is a binary tree of Metal4 levels joined by Metal5 risers, with its root in the middle of the
+bank. Every latch is the same length of Metal4 and Metal5 away from the root, so the input edge reaches
+every latch at the same time. The block is 340.5 um by 9.1 um.
+
+The planted fault latch_precharge_open (tests/faults/latch_precharge_open.patch) places REF[5]'s latch as a
+copy whose precharge PMOS has lost the Metal1 strip from its drain to node X, and signoff's lvs must fail on
+it.
