@@ -218,7 +218,12 @@ found two further cases. Neither is covered by a test yet.
        preceded by one at 12.5 ns spacing from a far code and by one from an
        adjacent code, at each corner. A wrong word or a shifted transition
        counts in model_error_lsb.
-     - Not built yet (``missing:bench:transitions``). Listed as
+     - At block level, the latch bank bench latch_words converts codes 11,
+       14, 11, 1 and 31 back to back at 12.5 ns at tt, ss and ff, and the
+       rows back_to_back_words, precharge_margin and precharge_restore_margin
+       hold it in CI (see the latch_bank block notes for the run). The
+       whole-converter check is not built yet (``missing:bench:transitions``),
+       so the case stays listed as
        ``miss:review2_back_to_back_conversions``.
    * - R2
      - codes_reached counts codes that lie outside the 0.02 V to 0.36 V input
@@ -231,3 +236,73 @@ found two further cases. Neither is covered by a test yet.
      - Not built yet (``missing:bench:linearity``,
        ``missing:code:calibration``). Listed as
        ``miss:review2_codes_outside_input_range``.
+
+Review of the trim and range change
+-----------------------------------
+
+The changes that answered R1 and R2 were read again, with small ngspice
+checks of a 20 um by 0.5 um follower at the corners' ramp currents. The gain
+and offset steps, the half-width fault and the back-to-back rule held. Five
+further cases were found, and the plan carries their fixes. The numbers are
+the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 13
+     - With the follower boost on for the whole 2.0 ns window, the node is
+       released at the V_SG of 4 I_ramp, 0.668 V to 1.002 V at tt and
+       0.636 V to 0.969 V at ss. Code 31 would need Vref above the top taps,
+       and at ss the converter reads about code 9 at 0.02 V, so at most 23
+       codes lie in the range.
+     - The boost ends about half the window before the gate opens. The
+       remaining residue, 50 mV to 60 mV and nearly the same for every
+       input, enters the Vref budget, and the taps move to about 0.61 to
+       0.81 of VDD.
+     - Not built yet: the sample_ramp settling bench and the trim sweep
+       (``missing:cell:sample_ramp``, ``missing:bench:settling``,
+       ``missing:bench:trim_sweep``).
+   * - 14
+     - A back-to-back bisection at every transition takes 24 to 54 minutes
+       of CI on 2 cores, beside 46 minutes of other steps.
+     - CI keeps the one-conversion bisection and adds one six-conversion
+       sequence at the 15/16 transition at each corner, counted in its own
+       row. The full sequence runs once for each release. Block-level rows
+       hold the effect in CI.
+     - The latch bank part is built: latch_words and its three rows above
+       run on the extracted bank at every corner in CI. The transitions
+       bench and the sample_ramp memory row are not built yet
+       (``missing:bench:transitions``, ``missing:cell:sample_ramp``).
+   * - 15
+     - The settling target cannot be met as written. With ideal parts the
+       residue at 0.02 V and 0.36 V differs by 0.28 LSB to 0.35 LSB over the
+       corners, while its bow after the end-point line is only 0.02 LSB to
+       0.03 LSB. The linear part is a gain error that trim removes.
+     - The target is the residue after the end-point line, at most 0.1 LSB
+       at tt, ss and ff, with the mean residue reported for the Vref budget.
+     - Not built yet (``missing:bench:settling``).
+   * - 16
+     - The pulse-window target fails on latch 0 by design. W_in + W_ref0 -
+       2 delta comes to 1.0 T_tap, outside 1.4 to 1.6 T_tap, and widening
+       REF[0] to pass brings back DNL_1 = +0.935.
+     - The 1.4 to 1.6 T_tap window holds for latches 1 to 15, and latch 0
+       has its own window of 0.9 to 1.1 T_tap.
+     - Not built yet: the window rows of the input pulse generator and the
+       TDC core (``missing:cell:input_pulse_generator``,
+       ``missing:cell:tdc_core``). The latch bank's delta figures, which
+       both windows need, are in the latch_bank block notes.
+   * - 17
+     - The clipping rule has no figure. At ss, if the saturated comparator
+       path arrives 50 ps before latch 15's window, every input from
+       0.3696 V to 0.3796 V reads 0, and every binding row still passes.
+     - clip_errors from the slow ramp counts inputs past either end that do
+       not read 31 or 0, and its own row holds it at 0 at every corner. The
+       comparator bench reports the saturated path delay against the start
+       of latch 15's window.
+     - Not built yet (``missing:bench:linearity``,
+       ``missing:cell:comparator``).
