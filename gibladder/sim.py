@@ -74,6 +74,10 @@ def run(deck, netlists, folder, corner="tt", seed=None):
         raise FileNotFoundError(f"the kit's {spiceinit} does not exist")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
+    # ngspice runs its OSDI models on two threads unless told, whatever OMP_NUM_THREADS says
+    with open(folder / ".spiceinit", "a") as file:
+        file.write("\nset num_threads=1\n")
+
     title, _, body = deck.partition("\n")
     text = "\n".join([title, header(corner, seed=seed), *netlists, body])
     (folder / "deck.sp").write_text(text)
