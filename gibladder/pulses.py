@@ -38,9 +38,9 @@ def number(field):
 
 
 # READING
-def read(path):
-    """Time in seconds and the CLK_REF and REF waveforms of an ngspice wrdata file written with wr_vecnames and
-    wr_singlescale, the signals keyed clk_ref, ref15 ... ref0."""
+def read(path, signals=SIGNALS, label=label):
+    """Time in seconds and the waveforms of an ngspice wrdata file written with wr_vecnames and wr_singlescale,
+    keyed by signal name (by default clk_ref, ref15 ... ref0); label names a signal in messages."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -61,12 +61,12 @@ def read(path):
                          f"(wr_singlescale not set?)")
     positions = {}
     for index, name in enumerate(names):
-        if name in SIGNALS:
+        if name in signals:
             if name in positions:
                 raise ValueError(f"waveform file {path} has {label(name)} twice, as {columns[positions[name]]} "
                                  f"and {columns[index]}")
             positions[name] = index
-    missing = [label(name) for name in SIGNALS if name not in positions]
+    missing = [label(name) for name in signals if name not in positions]
     if missing:
         raise ValueError(f"waveform file {path} has no column for {', '.join(missing)}")
 
