@@ -59,9 +59,11 @@ class LatchBank(Cell):
         for step in range(1, self.precharge_delay + 1):
             found.append((f"XPD{step}", "inverter_tap", (source, f"PD{step}")))
             source = f"PD{step}"
-        found += [("XPN", "pulse_nand", ("CLK_REF", source, "PN")),
-                  ("XPB", "bank_predriver", ("PN", "PB")),
-                  ("XPO", "bank_driver", ("PB", "PRE_B"))]
+        found += [("XPN", "pulse_nand", (source, "CLK_REF", "PN")),
+                  ("XPB1", "bank_predriver", ("PN", "PB")),
+                  ("XPB2", "bank_predriver", ("PN", "PB")),
+                  ("XPO1", "bank_driver", ("PB", "PRE_B")),
+                  ("XPO2", "bank_driver", ("PB", "PRE_B"))]
 
         # CAPTURE CLOCK
         found += [("XCB", "bank_predriver", ("CLK_SMPL", "CB")),
@@ -92,8 +94,8 @@ class LatchBank(Cell):
         # HEAD: precharge pulse and capture clock drivers
         head = layout.create_cell(f"{self.name}_head")
         row = Row(head, ROW)
-        for name in [f"XPD{step}" for step in range(1, self.precharge_delay + 1)] + ["XPN", "XPB", "XPO", "XCB",
-                                                                                   "XCO"]:
+        for name in [f"XPD{step}" for step in range(1, self.precharge_delay + 1)] + ["XPN", "XPB1", "XPB2", "XPO1",
+                                                                                   "XPO2", "XCB", "XCO"]:
             row.put(name, *instances[name])
         for net in [f"PD{step}" for step in range(1, self.precharge_delay + 1)] + ["PN", "PB", "CB"]:
             row.route(net)

@@ -31,7 +31,7 @@ RIGHT_MARGIN = 0.57
 @dataclass(frozen=True)
 class DynamicNand(Cell):
     name: str = "dynamic_nand"
-    nmos_width: float = length(0.8, FINGER_MIN, 4.0)                    # each of the two in series
+    nmos_width: float = length(1.0, FINGER_MIN, 4.0)                    # each of the two in series
     nmos_length: float = length(0.13, kit.MOS_L_MIN, 1.0)
     pmos_width: float = length(1.0, PMOS_FINGERS * FINGER_MIN, 4.0)     # both fingers together
     pmos_length: float = length(0.13, kit.MOS_L_MIN, 1.0)

@@ -93,9 +93,6 @@ register(InverterTap())
 # the pulse generators' edge buffers and output driver, short channel so that REF[0] still forms at ss
 register(InverterTap(name="pulse_inverter", nmos_length=0.13, pmos_length=0.13))
 
-# the nand_latch's hold loop, long and narrow so that the dynamic stage overcomes it at either end
-register(InverterTap(name="keeper_inverter", nmos_width=0.3, nmos_length=1.0, pmos_width=0.3, pmos_length=1.0))
-
 # the latch bank's precharge and capture clock drivers, each into 16 cells and the length of the bank
 register(InverterTap(name="bank_driver", nmos_width=4.0, nmos_length=0.13, nmos_fingers=8,
                      pmos_width=8.0, pmos_length=0.13, pmos_fingers=8))

@@ -102,3 +102,10 @@ register(Nand2())
 # Two of these in parallel make the pulse generators' NAND. The strong series pull-down is what lets the
 # short REF[0] pulse reach the rail, and the weaker pull-up sets how far every pulse is stretched.
 register(Nand2(name="pulse_nand", nmos_width=0.95, pmos_width=0.55, nmos_length=0.13, pmos_length=0.13))
+
+# The nand_latch's hold loop. PRE_B on A cuts its pull-down while the latch is precharged, so the precharge
+# never fights it, and the long, narrow B devices let the dynamic stage overcome it from either rail.
+register(Nand2(name="keeper_nand", nmos_width=0.3, pmos_width=0.3, nmos_length=0.5, pmos_length=0.5))
+
+# the nand_latch's output, small to keep the load on PRE_B down
+register(Nand2(name="latch_nand", nmos_width=0.4, pmos_width=0.4, nmos_length=0.13, pmos_length=0.13))

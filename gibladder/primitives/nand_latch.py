@@ -26,8 +26,8 @@ class NandLatch(Cell):
     def netlist(self):
         return [("XS", "dynamic_nand", ("IN", "REF", "PRE_B", "X")),
                 ("XI", "pulse_inverter", ("X", "Y")),
-                ("XK", "keeper_inverter", ("Y", "X")),
-                ("XO", "nand2", ("PRE_B", "Y", "OUT"))]
+                ("XK", "keeper_nand", ("PRE_B", "Y", "X")),
+                ("XO", "latch_nand", ("PRE_B", "Y", "OUT"))]
 
     def spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
