@@ -160,29 +160,32 @@ Circuit
 
 The precharge pulse (the paper's CLK_REF,pulse) is a pulse_nand of CLK_REF and CLK_REF delayed and inverted
 by three inverter_tap stages, so it is active low for about three inverter delays after each rising edge of
-CLK_REF and scales with the ladder over PVT. A bank_predriver and a bank_driver carry it to the 16 latches as
-PRE_B. CLK_SMPL reaches the 16 flip-flops through the same pair of drivers. The precharge ends before REF[15]
-begins, and it starts a whole sampling window after the capture of the previous word.
+CLK_REF and scales with the ladder over PVT. CLK_REF drives the NAND input next to the output, which is the
+faster one. Two bank_predriver and two bank_driver cells in parallel carry the pulse to the 16 latches as
+PRE_B. CLK_SMPL reaches the 16 flip-flops through one bank_predriver and one bank_driver. The precharge
+starts a whole sampling window after the capture of the previous word and must end before REF[15] begins,
+which leaves it about 1.7 T_tap from the CLK_REF edge. Three gate delays of that go to the drivers, which is
+why they are sized for the 0.13 pF of PRE_B (about half of it wiring) rather than for the latches alone.
 
-The latch's series NMOS pair is 0.8 um each at 0.13 um, and its precharge PMOS 1.0 um. With a 0.5 um PMOS the
-precharge could not flip a latch that the previous conversion had discharged against its keeper, and every
-following word came out wrong. delta is set by node X's capacitance against the current of the series pair,
-and the plan needs it between 0.175 and 0.23 T_tap.
+The latch's series NMOS pair is 1.0 um each at 0.13 um, the widest that keeps the row height, and its
+precharge PMOS 1.0 um. delta is set by node X's capacitance against the current of the series pair, and the
+plan needs it between 0.175 and 0.23 T_tap. With 0.8 um devices and the extracted wiring of node X (about
+3 fF) it came out near 0.25 T_tap.
 
 Layout
 ~~~~~~
 
 The bank has two rows, mirrored about a shared VDD band like the ladder. The lower row holds the latches and,
 at the left end, the precharge pulse generator and both drivers. The upper row holds the flip-flops. Latch k
-sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um pitch, so that the bank's REF[k] pin
-is 6.85 um to the right of the ladder's REF[k] pin when the two blocks share their left edges at that
-offset. Each flip-flop is placed so that its D pin is directly above its latch's OUT pin, and a Metal5 riser
+sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um pitch. With the ladder's origin
+placed 14.39 um to the right of the bank's, every REF[k] pin of the bank lies at the x of the ladder's REF[k]
+pin, so each can be joined by one straight riser. Each flip-flop is placed so that its D pin is directly above its latch's OUT pin, and a Metal5 riser
 joins them.
 
 PRE_B and the capture clock are Metal4 lines along their rows, each reaching every cell's pin through a
 Via3. IN_PULSE is a binary tree of Metal4 levels joined by Metal5 risers, with its root in the middle of the
 bank. Every latch is the same length of Metal4 and Metal5 away from the root, so the input edge reaches
-every latch at the same time. The block is 340.5 um by 9.1 um.
+every latch at the same time. The block is 348.5 um by 9.1 um.
 
 The planted fault latch_precharge_open (tests/faults/latch_precharge_open.patch) places REF[5]'s latch as a
 copy whose precharge PMOS has lost the Metal1 strip from its drain to node X, and signoff's lvs must fail on

@@ -503,20 +503,22 @@ cells pass drc, lvs, pex and lef on their own, and their delays are not characte
 Latch bank sizes
 ----------------
 
-Four more sizes of the row template serve the latch bank. Cells whose devices are smaller than the ladder
+Five more sizes of the row template serve the latch bank. Cells whose devices are smaller than the ladder
 inverter's are padded above the PMOS to the 4.55 um row, so every cell of the bank abuts every other.
 
 ===============  ==========================  ==================  ============================================
 cell             NMOS                        PMOS                use
 ===============  ==========================  ==================  ============================================
-keeper_inverter  0.3 um, L 1.0 um            0.3 um, L 1.0 um    hold loop on the latch's node X
+keeper_nand      0.3 um each, L 0.5 um       0.3 um each, L 0.5  hold loop on the latch's node X
+latch_nand       0.4 um each, L 0.13 um      0.4 um each         the latch's output gate
 dff_gate         0.5 um, L 0.13 um           0.5 um, L 0.13 um   the four transmission gates of the dff
 bank_predriver   1.0 um in 2, L 0.13 um      2.0 um in 2         first stage of the PRE_B and CK drivers
 bank_driver      4.0 um in 8, L 0.13 um      8.0 um in 8         PRE_B and CK, each into 16 cells
 ===============  ==========================  ==================  ============================================
 
-keeper_inverter and the drivers are inverter_tap sizes, dff_gate is a transmission_gate size. The keeper is
-long and narrow so that the series NMOS pair of the latch overcomes it from either rail.
+The drivers are inverter_tap sizes, keeper_nand and latch_nand are nand2 sizes, and dff_gate is a
+transmission_gate size. The keeper is long and narrow so that the series NMOS pair of the latch overcomes it
+from either rail.
 
 dynamic_nand
 ------------
@@ -539,7 +541,7 @@ VSS    ground     Metal1 (bottom rail)                0 0 2.46 0.40
 =============  ======================================  ====================
 parameter      default                                 range
 =============  ======================================  ====================
-nmos_width     0.8 um (each of the series pair)        0.3 to 4 um
+nmos_width     1.0 um (each of the series pair)        0.3 to 4 um
 nmos_length    0.13 um                                 0.13 to 1 um
 pmos_width     1.0 um (both fingers together)          0.6 to 4 um
 pmos_length    0.13 um                                 0.13 to 1 um
@@ -548,8 +550,8 @@ pmos_length    0.13 um                                 0.13 to 1 um
 The cell is 2.46 um by 4.55 um and holds no Metal2. The NMOS is one PCell of two fingers, A on the left
 beside the VSS strip and B on the right beside the Y strip. The inner strip connects to nothing and is
 lengthened toward the VSS rail below a width of 0.565 um, as in nand2. We fold the PMOS into two fingers
-of 0.5 um, with Y on the middle strip and VDD on both outer ones. As one finger of 1 um above the 0.8 um
-NMOS fingers, it would push the n-well tie up and make the cell 4.85 um high, off the ladder row.
+of 0.5 um, with Y on the middle strip and VDD on both outer ones. As one finger of 1 um above the 1.0 um
+NMOS fingers, it would push the n-well tie up and make the cell 5.05 um high, off the ladder row.
 
 PRE_B drives only the PMOS, so its poly must not meet the NMOS lines. The NMOS lines end in the gate bar
 low in the gap, and the PMOS lines come down to a second bar 0.25 um above it, which runs to a contact right
@@ -601,9 +603,12 @@ nand_latch
 ~~~~~~~~~~
 
 The dynamic NAND latch of the paper's Fig. 5. PRE_B low charges X to VDD through the dynamic_nand's PMOS and
-holds OUT high through the nand2. With PRE_B high, X discharges only while IN and REF are both high. The
-pulse_inverter on X and the keeper_inverter back onto X form a loop, so a node left part way by an overlap
-near the smallest one resolves to one rail instead of leaving OUT between them.
+holds OUT high through latch_nand. With PRE_B high, X discharges only while IN and REF are both high. The
+pulse_inverter on X (to Y) and keeper_nand back onto X form a loop, so a node left part way by an overlap near
+the smallest one resolves to one rail instead of leaving OUT between them. PRE_B is the keeper's other input,
+which opens the loop's pull-down while the latch is precharged. A plain inverter as keeper made the precharge
+fight it, and on the extracted bank the precharge pulse then ended before the loop had flipped, so a latch
+that had discharged stayed low.
 
 =====  =========  ==================================
 port   direction  layer and track
@@ -616,7 +621,7 @@ VDD    supply     Metal1 (top rail)
 VSS    ground     Metal1 (bottom rail)
 =====  =========  ==================================
 
-The row is dynamic_nand, pulse_inverter, keeper_inverter and nand2, 9.48 um by 4.55 um.
+The row is dynamic_nand, pulse_inverter, keeper_nand and latch_nand, 9.85 um by 4.55 um.
 
 dff
 ~~~

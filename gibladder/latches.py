@@ -278,12 +278,18 @@ def delta(paths, vdd):
 
 
 # HAND ESTIMATE
-def delta_hand(c_x, vdd, i_stack):
-    """Overlap in seconds for the series pair to pull node x from VDD to VDD/2: C_X VDD/2 / I_stack."""
+def delta_hand(c_x, vdd, i_stack, edge=0.0):
+    """Overlap in seconds for the series pair to pull node x from VDD to VDD/2: C_X VDD/2 / I_stack.
+
+    With edge, the 0 to 100% time of the input and reference ramps, it is taken between their 50% points. Both
+    gates are fully on for one edge time less than that overlap.
+    """
     for name, value in (("c_x", c_x), ("vdd", vdd), ("i_stack", i_stack)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive number, not {value!r}")
-    return c_x * vdd / 2 / i_stack
+    if not (isinstance(edge, (int, float)) and math.isfinite(edge) and edge >= 0):
+        raise ValueError(f"edge must be zero or a positive number, not {edge!r}")
+    return c_x * vdd / 2 / i_stack + edge
 
 
 # COMMAND LINE

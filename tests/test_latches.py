@@ -493,7 +493,7 @@ def test_command_fails_on_a_wrong_file(root, tmp_path, words_file):
 
 
 # HAND ESTIMATE
-LATCH_CELLS = ("dynamic_nand", "pulse_inverter", "keeper_inverter", "nand2")
+LATCH_CELLS = ("dynamic_nand", "pulse_inverter", "keeper_nand", "latch_nand")
 
 # delta_ps of benches/latch_bank_delta.sp at tt, run through gibladder.sim on the schematic cells of ddef90e.
 # Against it this test gave C_X = 5.29 fF, I_stack = 152.2 uA and a hand estimate of 20.9 ps.
@@ -532,6 +532,13 @@ def test_delta_against_hand_estimate(root, tmp_path):
 
 def test_hand_formula_on_round_numbers():
     assert latches.delta_hand(4e-15, 1.2, 60e-6) == pytest.approx(40e-12)
+    assert latches.delta_hand(4e-15, 1.2, 60e-6, 30e-12) == pytest.approx(70e-12)
+
+
+@pytest.mark.parametrize("edge", [-1e-12, math.inf, "30p"])
+def test_hand_formula_refuses_other_edges(edge):
+    with pytest.raises(ValueError, match="edge"):
+        latches.delta_hand(1e-15, 1.2, 1e-5, edge)
 
 
 @pytest.mark.parametrize("arguments", [(0, 1.2, 1e-5), (1e-15, -1.2, 1e-5), (1e-15, 1.2, math.nan)])
