@@ -190,3 +190,77 @@ every latch at the same time. The block is 348.5 um by 9.1 um.
 The planted fault latch_precharge_open (tests/faults/latch_precharge_open.patch) places REF[5]'s latch as a
 copy whose precharge PMOS has lost the Metal1 strip from its drain to node X, and signoff's lvs must fail on
 it.
+
+Figures
+~~~~~~
+
+Two benches drive the extracted bank (parasitics = "rc") at the corners of the specification. Both place
+the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to 100%, on the timing of the
+extracted reference_time_generator (run at 8c22eb3): REF[15] starts 467.8, 736.2 and 315.7 ps after the
+CLK_REF edge at tt, ss and ff, one T_tap apart, 0.90, 0.92 and 0.89 T_tap wide, and REF[0] 0.38 T_tap wide.
+CLK_REF and CLK_SMPL come from sources at the bank's ports. gibladder.latches reads the waveforms. The decks
+take the corner's timing from its supply, because signoff passes them nothing else.
+
+latch_words (benches/latch_bank_words.sp) converts six times 12.5 ns apart: no input pulse, then codes 11,
+14, 11, 1 and 31. An odd code 2k+1 puts the input pulse over REF[k] alone (from 0.05 T_tap before its start
+to 0.95 T_tap after it), and an even code 2k over REF[k] and REF[k-1] (from 0.5 T_tap to 1.5 T_tap after the
+start of REF[k]). CLK_SMPL rises 0.5, 0.8 and 0.35 ns after the end of REF[0]. D is read 1 ns after each
+capture. The margins are the least over the conversions:
+
+- precharge: the start of REF[15] after PRE_B has risen to 90% of VDD;
+- restore: the end of the precharge (PRE_B at VDD/2) after node X of every latch that the previous
+  conversion discharged is back at 90% of VDD;
+- capture settling: the CLK_SMPL edge after every latch output has entered the band within 10% of a rail
+  in which it stays.
+
+The table comes from ``signoff run signoff/pulse_adc.toml`` (signoff 1.6c) at commit d92fa9a, where the four
+rows of the bank hold these figures at every corner, and equals the ``signoff sim`` runs of the bench at
+b63f02c.
+
+======  ===========  ==================  ================  ===================
+corner  wrong words  precharge (ps)      restore (ps)      capture settle (ps)
+======  ===========  ==================  ================  ===================
+tt      0            21.4                78.3              279.4
+ss      0            42.9                143.2             429.9
+ff      0            17.3                37.4              197.3
+======  ===========  ==================  ================  ===================
+
+Every captured word was the expected one at every corner (65535, 65503, 65343, 65503, 65534 and 32767),
+so a latch discharged in one conversion is fully precharged for the next, and REF[0] followed by REF[15]
+leaves nothing behind. The precharge margins are small because the whole precharge must fit between the
+CLK_REF edge and REF[15], 1.7 T_tap, of which the driver delay takes about 0.6 T_tap. The rows hold them at
+10 ps, and the restore at 10 ps, so that neither can be traded for the other unseen.
+
+latch_delta (benches/latch_bank_delta.sp) finds the smallest overlap that discharges latches 15, 8 and 0.
+Each run converts twice. In the first conversion the input pulse rises inside REF[k] and outlasts it (the
+end overlap, REF end minus IN start), and in the second it starts before REF[k] and falls inside it (the
+start overlap). A coarse pass in steps of 0.08 T_tap brackets each overlap, and a fine pass steps through
+the bracket in sevenths of that (3.2, 4.9 and 2.2 ps at tt, ss and ff). The figures are from
+``signoff sim signoff/pulse_adc.toml latch_delta --corner CORNER`` at commit b63f02c.
+
+======  ======  ======  ======  ======  ======  ======  ==========  ===============
+corner  end 15  start   end 8   start   end 0   start   delta (ps)  delta / T_tap
+                15              8               0
+======  ======  ======  ======  ======  ======  ======  ==========  ===============
+tt      57.1    50.8    54.0    47.6    57.1    44.4    57.1        0.206
+ss      88.8    83.9    88.8    78.9    93.7    74.0    93.7        0.217
+ff      39.0    32.5    36.8    30.3    39.0    28.2    39.0        0.206
+======  ======  ======  ======  ======  ======  ======  ==========  ===============
+
+delta is the largest of the six, and lies inside the plan's 0.175 to 0.23 T_tap at every corner. The three
+latches agree within one fine step, so the input tree and the PRE_B line add no skew that the bench can
+see. The start overlap is the smaller one. There IN is already high when REF arrives on the upper device, next to
+X, so the inner node of the pair already sits at VSS. On the end overlap REF has been high first, the inner
+node has charged from X through the upper device, and IN must discharge it as well. The schematic
+gives 47.6 ps at tt, so the extracted wiring of node X adds about a fifth.
+
+Checks
+~~~~~~
+
+tests/test_latches.py runs the measurement code on small synthetic waveforms: a missing edge, a latch that
+never discharges, unequal margins in both orders, and garbled files, each of which must fail or count as
+a wrong word. It also compares delta with a hand estimate. The schematic at tt gives C_X = 4.85 fF and
+I_stack = 195 uA (IN and REF at VDD, X at VDD/2), so C_X VDD/2 / I_stack is 14.9 ps, against 47.6 ps on the
+same schematic. That case fails and is kept under miss:latch_delta_hand. The bench takes the overlap between
+the 50% points of ramps 41.7 ps long, and both gates are fully on only for one ramp time less, so the
+estimate plus that time (56.6 ps) is held within 0.75 to 1.33 of the bench in a second case.

@@ -219,12 +219,13 @@ found two further cases. Neither is covered by a test yet.
        adjacent code, at each corner. A wrong word or a shifted transition
        counts in model_error_lsb.
      - At block level, the latch bank bench latch_words converts codes 11,
-       14, 11, 1 and 31 back to back at 12.5 ns at tt, ss and ff, and the
-       rows back_to_back_words, precharge_margin and precharge_restore_margin
-       hold it in CI (see the latch_bank block notes for the run). The
+       14, 11, 1 and 31 back to back at 12.5 ns at tt, ss and ff on the
+       extracted bank, and the rows back_to_back_words, precharge_margin,
+       precharge_restore_margin and capture_settle_margin hold it in CI. The
+       latch_bank block notes give the run and its figures. The
        whole-converter check is not built yet (``missing:bench:transitions``),
-       so the case stays listed as
-       ``miss:review2_back_to_back_conversions``.
+       and the mirror gate's memory waits for the sample_ramp memory row, so
+       the case stays listed as ``miss:review2_back_to_back_conversions``.
    * - R2
      - codes_reached counts codes that lie outside the 0.02 V to 0.36 V input
        range. Full scale may be up to 355 mV and the offset steps are 16 mV,
@@ -274,8 +275,8 @@ the review's own.
        sequence at the 15/16 transition at each corner, counted in its own
        row. The full sequence runs once for each release. Block-level rows
        hold the effect in CI.
-     - The latch bank part is built: latch_words and its three rows above
-       run on the extracted bank at every corner in CI. The transitions
+     - The latch bank part is built: latch_words and its four rows (see
+       R1) run on the extracted bank at every corner in CI. The transitions
        bench and the sample_ramp memory row are not built yet
        (``missing:bench:transitions``, ``missing:cell:sample_ramp``).
    * - 15

@@ -495,9 +495,11 @@ def test_command_fails_on_a_wrong_file(root, tmp_path, words_file):
 # HAND ESTIMATE
 LATCH_CELLS = ("dynamic_nand", "pulse_inverter", "keeper_nand", "latch_nand")
 
-# delta_ps of benches/latch_bank_delta.sp at tt, run through gibladder.sim on the schematic cells of ddef90e.
-# Against it this test gave C_X = 5.29 fF, I_stack = 152.2 uA and a hand estimate of 20.9 ps.
-DELTA_TT_PS = 54.0
+# delta_ps of benches/latch_bank_delta.sp at tt on the schematic, from
+# signoff sim signoff/pulse_adc.toml latch_delta --corner tt --schematic at commit b63f02c; its ramps are
+# 0.15 T_tap from 0 to 100%, 41.7 ps at tt.
+DELTA_TT_PS = 47.6
+EDGE_TT_PS = 0.15 * 277.7
 
 
 def capacitance_deck(latch):
@@ -517,17 +519,31 @@ def test_capacitance_deck_needs_node_x():
         capacitance_deck(lookup("dff"))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed in signoff/pending as miss:latch_delta_hand")
-def test_delta_against_hand_estimate(root, tmp_path):
+def hand_figures(root, folder):
     cells = [lookup(name).spice() for name in LATCH_CELLS]
-    capacitance = sim.run(capacitance_deck(lookup("nand_latch")), cells, tmp_path / "capacitance", corner="tt")
-    current = sim.run((root / "tests/cases/latch_stack_current.sp").read_text(), cells, tmp_path / "current",
+    capacitance = sim.run(capacitance_deck(lookup("nand_latch")), cells, folder / "capacitance", corner="tt")
+    current = sim.run((root / "tests/cases/latch_stack_current.sp").read_text(), cells, folder / "current",
                       corner="tt")
     (c_x,) = sim.need(capacitance, "c_x")
     (i_stack,) = sim.need(current, "i_stack")
+    return c_x, i_stack
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed in signoff/pending as miss:latch_delta_hand")
+def test_delta_against_hand_estimate(root, tmp_path):
+    c_x, i_stack = hand_figures(root, tmp_path)
     estimate = latches.delta_hand(c_x, sim.corners()["tt"]["vdd"], i_stack) * 1e12
     assert 1 / 1.6 < estimate / DELTA_TT_PS < 1.6, (f"hand estimate {estimate:.1f} ps (C_X {c_x * 1e15:.2f} fF, "
                                                     f"I_stack {i_stack * 1e6:.1f} uA), bench {DELTA_TT_PS} ps")
+
+
+def test_delta_against_hand_estimate_with_edges(root, tmp_path):
+    """The bench's overlap is taken between 50% points, and both gates are fully on for one edge time less."""
+    c_x, i_stack = hand_figures(root, tmp_path)
+    estimate = latches.delta_hand(c_x, sim.corners()["tt"]["vdd"], i_stack, EDGE_TT_PS * 1e-12) * 1e12
+    assert 0.75 < estimate / DELTA_TT_PS < 1.33, (f"hand estimate {estimate:.1f} ps (C_X {c_x * 1e15:.2f} fF, "
+                                                  f"I_stack {i_stack * 1e6:.1f} uA, edge {EDGE_TT_PS:.1f} ps), "
+                                                  f"bench {DELTA_TT_PS} ps")
 
 
 def test_hand_formula_on_round_numbers():
