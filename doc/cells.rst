@@ -571,17 +571,18 @@ Every finger must be 0.3 um or more, as in nand2, so pmos_width starts at 0.6 um
 the 5 nm grid. The lengths are free of each other, because the NMOS and PMOS poly lines do not meet. The
 cell keeps the row height while nmos_width + pmos_width / 2 is 1.5 um or less, and grows taller above that.
 
-At commit d03e809, ``signoff run signoff/pulse_adc.toml --only drc,lvs,pex,lef`` (signoff 1.6c) gives these
-results for the cell.
+At commit acbb851, ``signoff run signoff/pulse_adc.toml --only drc,lvs,pex,lef`` (signoff 1.6c) gives these
+results for the cells of the latch bank.
 
-=====  ========================================================
-check  result
-=====  ========================================================
-drc    no violation
-lvs    3 devices and 6 ports match
-pex    1.781 fF and no resistors of wiring
-lef    6 pins, 2.46 by 4.55 um, no metal outside a PIN or OBS
-=====  ========================================================
+============  ============  ===========================  ==================  ==============
+cell          drc           lvs                          pex wiring          lef
+============  ============  ===========================  ==================  ==============
+dynamic_nand  no violation  3 devices and 6 ports match  1.799 fF            2.46 by 4.55
+keeper_nand   no violation  4 devices and 5 ports match  1.619 fF            3.2 by 4.55
+latch_nand    no violation  4 devices and 5 ports match  1.396 fF            2.46 by 4.55
+nand_latch    no violation  13 devices, 6 ports match    8.595 fF            9.85 by 4.55
+dff           no violation  20 devices, 5 ports match    21.88 fF            18.41 by 4.55
+============  ============  ===========================  ==================  ==============
 
 The extracted PMOS fingers appear as two devices of 0.5 um, which LVS matches to the ng = 2 device of the
 schematic. No bench characterises the cell yet. tests/test_dynamic_nand.py checks the pin boxes of the built
