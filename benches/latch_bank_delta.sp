@@ -126,10 +126,13 @@ while $index lt 8
   let ref15 = v(ref15)
   let ref8 = v(ref8)
   let ref0 = v(ref0)
+  let l15 = v(xdut.l15)
+  let l8 = v(xdut.l8)
+  let l0 = v(xdut.l0)
   let d15 = v(d15)
   let d8 = v(d8)
   let d0 = v(d0)
-  wrdata latch_delta_coarse_{$index}.txt clk_ref clk_smpl in_pulse tap ref15 ref8 ref0 d15 d8 d0
+  wrdata latch_delta_coarse_{$index}.txt clk_ref clk_smpl in_pulse tap ref15 ref8 ref0 l15 l8 l0 d15 d8 d0
 
   * The measures go to /dev/null, because signoff would take each printed one for a figure.
   let half = v(vdd)[0] / 2
@@ -246,10 +249,13 @@ if $bracketed eq 1
     let ref15 = v(ref15)
     let ref8 = v(ref8)
     let ref0 = v(ref0)
+    let l15 = v(xdut.l15)
+    let l8 = v(xdut.l8)
+    let l0 = v(xdut.l0)
     let d15 = v(d15)
     let d8 = v(d8)
     let d0 = v(d0)
-    wrdata latch_delta_fine_{$step}.txt clk_ref clk_smpl in_pulse tap ref15 ref8 ref0 d15 d8 d0
+    wrdata latch_delta_fine_{$step}.txt clk_ref clk_smpl in_pulse tap ref15 ref8 ref0 l15 l8 l0 d15 d8 d0
     let next = $step + 1
     set step = "$&next"
   end

@@ -17,7 +17,7 @@ DELTA_LATCHES = (15, 8, 0)
 DELTA_EDGES = ("end", "start")
 DELTA_FILES = "latch_delta_*.txt"
 DELTA_SIGNALS = ("clk_ref", "clk_smpl", "in_pulse", "tap", *(f"ref{latch}" for latch in DELTA_LATCHES),
-                 *(f"d{latch}" for latch in DELTA_LATCHES))
+                 *(f"l{latch}" for latch in DELTA_LATCHES), *(f"d{latch}" for latch in DELTA_LATCHES))
 READ_DELAY_PS = 1000                    # D is read this long after each CLK_SMPL rise
 RAIL_BAND = 0.1                         # of vdd, the band at each rail that counts as settled
 RESTORED = 0.9                          # of vdd, the level at which x counts as precharged
@@ -197,8 +197,9 @@ def pulses_between(time_ps, values, vdd, start, stop, signal):
 
 
 def trials(time, signals, vdd):
-    """Latch, edge, overlap in ps and whether the latch discharged, for every tested latch in every conversion
-    of one run; and the tap delay in ps that the run placed its pulses by."""
+    """Latch, edge, overlap in ps, whether the latch discharged and the settle margin of its output at the
+    capture, for every tested latch in every conversion of one run; and the tap delay in ps that the run placed
+    its pulses by."""
     time_ps, waves = waveforms(time, signals, DELTA_SIGNALS, vdd)
     tap = waves["tap"] * 1e12
     if not (np.all(np.isfinite(tap)) and tap[0] > 0 and np.ptp(tap) <= 1e-6 * tap[0]):
@@ -228,18 +229,19 @@ def trials(time, signals, vdd):
             if low <= level < high:
                 raise ValueError(f"D[{latch}] is {level:.3f} V in conversion {index}, not within "
                                  f"{RAIL_BAND:.0%} of a rail")
-            found.append((latch, edge, float(overlap), bool(level < low)))
+            settled = settle_margin(time_ps, waves[f"l{latch}"], vdd, capture)
+            found.append((latch, edge, float(overlap), bool(level < low), float(settled)))
     return found, float(tap[0])
 
 
 def deltas(found, tap_ps, step=STEP_PS):
     """The smallest overlap that discharges each tested latch at each edge, their largest and its ratio to the
-    tap delay."""
+    tap delay, and the least settle margin of a tested latch output at its capture over every overlap."""
     figures = {}
     for latch in DELTA_LATCHES:
         for edge in DELTA_EDGES:
             name = f"latch {latch} ({EDGE_NAMES[edge]})"
-            points = sorted((overlap, fired) for tested, tested_edge, overlap, fired in found
+            points = sorted((overlap, fired) for tested, tested_edge, overlap, fired, _ in found
                             if tested == latch and tested_edge == edge)
             if not points:
                 raise ValueError(f"{name} is not tested in the data")
@@ -260,6 +262,7 @@ def deltas(found, tap_ps, step=STEP_PS):
             figures[f"delta_{edge}_{latch}_ps"] = points[first][0]
     figures["delta_ps"] = max(figures.values())
     figures["delta_ratio"] = figures["delta_ps"] / tap_ps
+    figures["settle_margin_ps"] = min(settled for *_, settled in found)
     return figures
 
 

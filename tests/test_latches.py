@@ -277,9 +277,10 @@ DELTA_STARTS = {15: 400, 8: 900, 0: 1400}
 DELTA_WIDTHS = {15: 225, 8: 225, 0: 95}
 IN_WIDTH_PS = 190
 DELTA_CAPTURE = 2000
+OUTPUT_FALL_PS = 50                     # a discharging latch's output falls this long after its REF ends
 
 
-def delta_run(overlaps, thresholds, stuck=None, tap=TAP_PS):
+def delta_run(overlaps, thresholds, stuck=None, tap=TAP_PS, settle=None):
     """One run of two conversions: the input pulse rises inside each reference pulse in the first and falls
     inside it in the second. A test discharges when its overlap reaches its threshold."""
     time_ps = np.arange(1.0, 300 + DELTA_PERIOD_PS + DELTA_CAPTURE + 1100, STEP_PS)
@@ -304,6 +305,12 @@ def delta_run(overlaps, thresholds, stuck=None, tap=TAP_PS):
                 word += [(clocks[index] + DELTA_CAPTURE + CLOCK_TO_D, 0),
                          (clocks[index] + DELTA_CAPTURE + DELTA_PERIOD_PS / 2, 1)]
         signals[f"d{latch}"] = level(time_ps, word, 1)
+        output = []
+        for index, edge in enumerate(latches.DELTA_EDGES):
+            if overlaps[(edge, latch)] >= thresholds[(edge, latch)]:
+                output += [(clocks[index] + end + OUTPUT_FALL_PS + (settle or {}).get(latch, 0), 0),
+                           (clocks[index] + DELTA_PERIOD_PS - 100, 1)]
+        signals[f"l{latch}"] = level(time_ps, output, 1)
     signals["in_pulse"] = level(time_ps, pulses_in, 0)
     for latch, volts in (stuck or {}).items():
         signals[f"d{latch}"][time_ps > clocks[0] + DELTA_CAPTURE] = volts
@@ -326,16 +333,35 @@ def sweep(thresholds=THRESHOLDS, steps=np.arange(0, 80, 4.5)):
 def test_trials_of_one_run():
     found, tap = latches.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS), VDD)
     assert tap == pytest.approx(TAP_PS)
-    assert [(latch, edge) for latch, edge, _, _ in found] == [(latch, edge) for edge in latches.DELTA_EDGES
-                                                              for latch in latches.DELTA_LATCHES]
-    assert [overlap for _, _, overlap, _ in found] == pytest.approx([50.0] * 6, abs=0.01)
-    assert [fired for _, _, _, fired in found] == [False, False, False, True, True, True]
+    assert [(latch, edge) for latch, edge, *_ in found] == [(latch, edge) for edge in latches.DELTA_EDGES
+                                                            for latch in latches.DELTA_LATCHES]
+    assert [overlap for _, _, overlap, *_ in found] == pytest.approx([50.0] * 6, abs=0.01)
+    assert [fired for _, _, _, fired, _ in found] == [False, False, False, True, True, True]
+
+    # the discharged outputs fall OUTPUT_FALL_PS after their REF ends, 10% of their edge before that
+    fallen = [DELTA_CAPTURE - DELTA_STARTS[latch] - DELTA_WIDTHS[latch] - OUTPUT_FALL_PS - 0.4 * EDGE_PS
+              for latch in latches.DELTA_LATCHES]
+    assert [settled for *_, settled in found[3:]] == pytest.approx(fallen, abs=STEP_PS)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_delta_settle_takes_the_least_in_either_order(where):
+    found, tap = sweep()
+    found = [(*trial[:4], 900.0) for trial in found]
+    found[where] = (*found[where][:4], 120.0)
+    assert latches.deltas(found, tap)["settle_margin_ps"] == 120.0
+
+
+def test_delta_output_left_between_rails_is_negative():
+    # latch 0's output falls right at the capture, so it is halfway when the edge comes
+    found, _ = latches.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS, settle={0: 455}), VDD)
+    assert min(settled for *_, settled in found) < 0
 
 
 def test_delta_figures():
     figures = latches.deltas(*sweep())
     assert list(figures) == ["delta_end_15_ps", "delta_start_15_ps", "delta_end_8_ps", "delta_start_8_ps",
-                             "delta_end_0_ps", "delta_start_0_ps", "delta_ps", "delta_ratio"]
+                             "delta_end_0_ps", "delta_start_0_ps", "delta_ps", "delta_ratio", "settle_margin_ps"]
     expected = {f"delta_{edge}_{latch}_ps": math.ceil(value / 4.5) * 4.5 for (edge, latch), value in THRESHOLDS.items()}
     assert {name: figures[name] for name in expected} == pytest.approx(expected, abs=0.01)
     assert figures["delta_ps"] == pytest.approx(54.0, abs=0.01)
@@ -365,8 +391,8 @@ def test_latch_that_discharges_at_the_first_step_is_named():
 
 def test_non_monotonic_latch_is_named():
     found, tap = sweep()
-    found = [(latch, edge, overlap, not fired if (latch, edge) == (15, "start") and overlap > 70 else fired)
-             for latch, edge, overlap, fired in found]
+    found = [(latch, edge, overlap, not fired if (latch, edge) == (15, "start") and overlap > 70 else fired, settled)
+             for latch, edge, overlap, fired, settled in found]
     with pytest.raises(ValueError, match=r"latch 15 \(the IN fall over the REF rise\) is not monotonic"):
         latches.deltas(found, tap)
 
@@ -469,7 +495,8 @@ def test_delta_command_reads_every_run(root, tmp_path):
               latches.DELTA_SIGNALS)
     result = command(root, "delta", "--vdd", "1.2", SIGNOFF_DIR=str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[-2:] == ["delta_ps = 54.0", "delta_ratio = 0.2160"]
+    assert result.stdout.splitlines()[-3:-1] == ["delta_ps = 54.0", "delta_ratio = 0.2160"]
+    assert result.stdout.splitlines()[-1].startswith("settle_margin_ps = ")
 
 
 @pytest.mark.parametrize("arguments, environment, message", [
