@@ -55,9 +55,11 @@ class LatchBank(Cell):
         found = []
 
         # PRECHARGE PULSE, active low from the rising edge of CLK_REF
+        # The first delay stage is the short-channel pulse_inverter. It ends the pulse about 0.07 T_tap sooner,
+        # which splits the time before REF[15] more evenly between the restore and the end of the precharge.
         source = "CLK_REF"
         for step in range(1, self.precharge_delay + 1):
-            found.append((f"XPD{step}", "inverter_tap", (source, f"PD{step}")))
+            found.append((f"XPD{step}", "pulse_inverter" if step == 1 else "inverter_tap", (source, f"PD{step}")))
             source = f"PD{step}"
         found += [("XPN", "pulse_nand", (source, "CLK_REF", "PN")),
                   ("XPB1", "bank_predriver", ("PN", "PB")),
