@@ -159,8 +159,9 @@ Circuit
 ~~~~~~~
 
 The precharge pulse (the paper's CLK_REF,pulse) is a pulse_nand of CLK_REF and CLK_REF delayed and inverted
-by three inverter_tap stages, so it is active low for about three inverter delays after each rising edge of
-CLK_REF and scales with the ladder over PVT. CLK_REF drives the NAND input next to the output, which is the
+by a pulse_inverter and two inverter_tap stages, so it is active low for about three inverter delays after
+each rising edge of CLK_REF and scales with the ladder over PVT. The first stage has the short channel of the
+pulse generators' inverters, which ends the pulse about 0.07 T_tap sooner than an inverter_tap would. CLK_REF drives the NAND input next to the output, which is the
 faster one. Two bank_predriver and two bank_driver cells in parallel carry the pulse to the 16 latches as
 PRE_B. CLK_SMPL reaches the 16 flip-flops through one bank_predriver and one bank_driver. The precharge
 starts a whole sampling window after the capture of the previous word and must end before REF[15] begins,
