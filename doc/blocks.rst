@@ -214,23 +214,24 @@ capture. The margins are the least over the conversions:
 - capture settling: the CLK_SMPL edge after every latch output has entered the band within 10% of a rail
   in which it stays.
 
-The table comes from ``signoff run signoff/pulse_adc.toml`` (signoff 1.6c) at commit d92fa9a, where the four
-rows of the bank hold these figures at every corner, and equals the ``signoff sim`` runs of the bench at
-b63f02c.
+The table comes from ``signoff sim signoff/pulse_adc.toml latch_words --corner CORNER`` (signoff 1.6c) at
+commit bd0b426. ``signoff run`` holds the same figures in the bank's four rows at every corner.
 
 ======  ===========  ==================  ================  ===================
 corner  wrong words  precharge (ps)      restore (ps)      capture settle (ps)
 ======  ===========  ==================  ================  ===================
-tt      0            21.4                78.3              279.4
-ss      0            42.9                143.2             429.9
-ff      0            17.3                37.4              197.3
+tt      0            37.5                62.4              279.4
+ss      0            73.3                111.3             429.9
+ff      0            28.5                27.1              197.3
 ======  ===========  ==================  ================  ===================
 
 Every captured word was the expected one at every corner (65535, 65503, 65343, 65503, 65534 and 32767),
 so a latch discharged in one conversion is fully precharged for the next, and REF[0] followed by REF[15]
-leaves nothing behind. The precharge margins are small because the whole precharge must fit between the
-CLK_REF edge and REF[15], 1.7 T_tap, of which the driver delay takes about 0.6 T_tap. The rows hold them at
-10 ps, and the restore at 10 ps, so that neither can be traded for the other unseen.
+leaves nothing behind. The precharge and restore margins are small, because the whole precharge must fit
+between the CLK_REF edge and REF[15], 1.7 T_tap, of which the drivers take about 0.6 T_tap. The two share
+what is left, and the first delay stage is chosen to split it about evenly. The rows hold each at 10 ps, so
+that neither can be traded for the other unseen. With an inverter_tap as the first stage (commit b63f02c),
+the precharge margins were 21.4, 42.9 and 17.3 ps and the restore margins 78.3, 143.2 and 37.4 ps.
 
 latch_delta (benches/latch_bank_delta.sp) finds the smallest overlap that discharges latches 15, 8 and 0.
 Each run converts twice. In the first conversion the input pulse rises inside REF[k] and outlasts it (the
