@@ -256,6 +256,56 @@ X, so the inner node of the pair already sits at VSS. On the end overlap REF has
 node has charged from X through the upper device, and IN must discharge it as well. The schematic
 gives 47.6 ps at tt, so the extracted wiring of node X adds about a fifth.
 
+The delta bench also reads the outputs of the three tested latches at each capture, and prints the least
+settle margin over every overlap it tries (the capture settle margin above, for overlaps near delta). At
+commit bd0b426 it is 60.6 ps at tt and 73.8 ps at ff, but -256.5 ps at ss. There, an end overlap of 88.8 ps
+on latch 0, 4.9 ps short of its delta, pulls node X down part way, and the keeper brings it back so slowly
+that the latch output re-enters the band within 10% of VDD only 256 ps after CLK_SMPL. Latch 0 is the
+worst case, because its overlap ends nearest to the capture. The keeper loop regenerates slowly, because
+keeper_nand's 0.3 um by 0.5 um devices drive node X, and the same devices set how hard the keeper fights
+the discharge, so a faster loop raises delta, which is already 0.217 T_tap at ss against the plan's 0.23.
+The case is listed as miss:latch_settle_near_delta.
+
+With mismatch, ``signoff sim signoff/pulse_adc.toml latch_delta --corner tt --samples 40`` at commit 60e05be
+(the latch and its wiring as at bd0b426) gives these ranges over the 40 fixed-seed samples. The fine step is
+3.2 ps, so every overlap takes one of a few steps, and the sigma only says that the spread is about one step.
+
+=====================  ===============  =========
+figure                 range (ps)       sigma
+=====================  ===============  =========
+delta_end_15_ps        54.0..57.1       1.1 ps
+delta_start_15_ps      47.6..50.8       1.0 ps
+delta_end_8_ps         54.0..57.1       1.4 ps
+delta_start_8_ps       47.6..50.8       1.0 ps
+delta_end_0_ps         54.0..60.3       0.9 ps
+delta_start_0_ps       41.3..47.6       0.7 ps
+delta_ps               57.1..60.3       0.5 ps
+delta_ratio            0.206..0.217     0.002
+settle_margin_ps       -164.6..115.4    80.3 ps
+=====================  ===============  =========
+
+delta stays inside 0.175 to 0.23 T_tap in every sample. In 8 of the 40 samples an overlap landed close
+enough above latch 0's delta that its output settled after the capture, by up to 165 ps, which is the same
+case as at ss.
+
+The ladder bench (latch_ladder, benches/latch_bank_ladder.sp) repeats latch_words with an extracted
+reference_time_generator making REF[15:0] from the same CLK_REF. Its figures come from
+``signoff sim signoff/pulse_adc.toml latch_ladder --corner CORNER`` at commit bd0b426. It is too slow for CI
+(about 15 minutes a corner on one core), so make figures runs it.
+
+======  ===========  ==================  ================  ===================
+corner  wrong words  precharge (ps)      restore (ps)      capture settle (ps)
+======  ===========  ==================  ================  ===================
+tt      0            17.3                62.3              277.7
+ss      0            43.1                111.1             422.1
+ff      0            15.0                27.0              197.3
+======  ===========  ==================  ================  ===================
+
+Every word is right with the ladder's own pulses too. The precharge margins are 14 to 30 ps smaller than
+with the placed pulses, because REF[15] starts 447.5, 707 and 302 ps after an ideal CLK_REF ramp, against
+467.8, 736.2 and 315.7 ps in the run that measured the ladder through two inverter_tap stages. The timing
+generator's CLK_REF edge will decide which of the two holds.
+
 Checks
 ~~~~~~
 
