@@ -161,8 +161,8 @@ Circuit
 The precharge pulse (the paper's CLK_REF,pulse) is a pulse_nand of CLK_REF and CLK_REF delayed and inverted
 by a pulse_inverter and two inverter_tap stages, so it is active low for about three inverter delays after
 each rising edge of CLK_REF and scales with the ladder over PVT. The first stage has the short channel of the
-pulse generators' inverters, which ends the pulse about 0.07 T_tap sooner than an inverter_tap would. CLK_REF drives the NAND input next to the output, which is the
-faster one. Two bank_predriver and two bank_driver cells in parallel carry the pulse to the 16 latches as
+pulse generators' inverters, which ends the pulse about 0.07 T_tap sooner than an inverter_tap would.
+CLK_REF drives the NAND input next to the output, which is the faster one. Two bank_predriver and two bank_driver cells in parallel carry the pulse to the 16 latches as
 PRE_B. CLK_SMPL reaches the 16 flip-flops through one bank_predriver and one bank_driver. The precharge
 starts a whole sampling window after the capture of the previous word and must end before REF[15] begins,
 which leaves it about 1.7 T_tap from the CLK_REF edge. Three gate delays of that go to the drivers, which is
@@ -180,8 +180,8 @@ The bank has two rows, mirrored about a shared VDD band like the ladder. The low
 at the left end, the precharge pulse generator and both drivers. The upper row holds the flip-flops. Latch k
 sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um pitch. With the ladder's origin
 placed 14.39 um to the right of the bank's, every REF[k] pin of the bank lies at the x of the ladder's REF[k]
-pin, so each can be joined by one straight riser. Each flip-flop is placed so that its D pin is directly above its latch's OUT pin, and a Metal5 riser
-joins them.
+pin, so each can be joined by one straight riser. Each flip-flop is placed so that its D pin is directly
+above its latch's OUT pin, and a Metal5 riser joins them.
 
 PRE_B and the capture clock are Metal4 lines along their rows, each reaching every cell's pin through a
 Via3. IN_PULSE is a binary tree of Metal4 levels joined by Metal5 risers, with its root in the middle of the
@@ -238,7 +238,8 @@ Each run converts twice. In the first conversion the input pulse rises inside RE
 end overlap, REF end minus IN start), and in the second it starts before REF[k] and falls inside it (the
 start overlap). A coarse pass in steps of 0.08 T_tap brackets each overlap, and a fine pass steps through
 the bracket in sevenths of that (3.2, 4.9 and 2.2 ps at tt, ss and ff). The figures are from
-``signoff sim signoff/pulse_adc.toml latch_delta --corner CORNER`` at commit b63f02c.
+``signoff sim signoff/pulse_adc.toml latch_delta --corner CORNER`` at commit e465b8e, and the same overlaps
+came out at b63f02c, before the precharge chain changed.
 
 ======  ======  ======  ======  ======  ======  ======  ==========  ===============
 corner  end 15  start   end 8   start   end 0   start   delta (ps)  delta / T_tap
@@ -251,14 +252,14 @@ ff      39.0    32.5    36.8    30.3    39.0    28.2    39.0        0.206
 
 delta is the largest of the six, and lies inside the plan's 0.175 to 0.23 T_tap at every corner. The three
 latches agree within one fine step, so the input tree and the PRE_B line add no skew that the bench can
-see. The start overlap is the smaller one. There IN is already high when REF arrives on the upper device, next to
-X, so the inner node of the pair already sits at VSS. On the end overlap REF has been high first, the inner
+see. The start overlap is the smaller one. There IN is already high when REF arrives on the upper device,
+next to X, so the inner node of the pair already sits at VSS. On the end overlap REF has been high first, the inner
 node has charged from X through the upper device, and IN must discharge it as well. The schematic
 gives 47.6 ps at tt, so the extracted wiring of node X adds about a fifth.
 
 The delta bench also reads the outputs of the three tested latches at each capture, and prints the least
-settle margin over every overlap it tries (the capture settle margin above, for overlaps near delta). At
-commit bd0b426 it is 60.6 ps at tt and 73.8 ps at ff, but -256.5 ps at ss. There, an end overlap of 88.8 ps
+settle margin over every overlap it tries (the capture settle margin above, for overlaps near delta). In
+the same runs it is 60.6 ps at tt and 73.8 ps at ff, but -256.5 ps at ss. There, an end overlap of 88.8 ps
 on latch 0, 4.9 ps short of its delta, pulls node X down part way, and the keeper brings it back so slowly
 that the latch output re-enters the band within 10% of VDD only 256 ps after CLK_SMPL. Latch 0 is the
 worst case, because its overlap ends nearest to the capture. The keeper loop regenerates slowly, because
@@ -284,14 +285,15 @@ delta_ratio            0.206..0.217     0.002
 settle_margin_ps       -164.6..115.4    80.3 ps
 =====================  ===============  =========
 
-delta stays inside 0.175 to 0.23 T_tap in every sample. In 8 of the 40 samples an overlap landed close
-enough above latch 0's delta that its output settled after the capture, by up to 165 ps, which is the same
-case as at ss.
+delta stays inside 0.175 to 0.23 T_tap in every sample. In 14 of the 40 samples an overlap just above a
+latch's delta left its output outside the rail bands at the capture, for up to 165 ps after it: latch 0 in
+13 samples and latch 8 in one. Every such latch did discharge in the end. It is the same slow regeneration
+as at ss, from the other side of delta.
 
 The ladder bench (latch_ladder, benches/latch_bank_ladder.sp) repeats latch_words with an extracted
 reference_time_generator making REF[15:0] from the same CLK_REF. Its figures come from
-``signoff sim signoff/pulse_adc.toml latch_ladder --corner CORNER`` at commit bd0b426. It is too slow for CI
-(about 15 minutes a corner on one core), so make figures runs it.
+``signoff sim signoff/pulse_adc.toml latch_ladder --corner CORNER`` at commit bd0b426. It runs several
+times longer than latch_words, so make figures runs it and CI does not.
 
 ======  ===========  ==================  ================  ===================
 corner  wrong words  precharge (ps)      restore (ps)      capture settle (ps)
