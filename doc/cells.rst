@@ -101,7 +101,8 @@ The cell is 2.46 um by 4.55 um. The gate pads share their gap bands with the A a
 carried on Metal1 past its device, EN down beside the NMOS and EN_B up beside the PMOS. The pin is the
 0.30 um at the end, where a Via1 lands clear of the bars. The on-resistance bench (benches/transmission_gate_ron.sp) holds A and B
 10 mV apart, sweeps their common level from 0.4 V to 0.9 V with the gate fully on at the corner's supply,
-and reports the largest and smallest resistance over the sweep.
+and reports the largest and smallest resistance over the sweep. The same bench at commit 783bb0d, after
+the gate pads were carried past the devices, gives the same figures to four digits.
 
 =======  ============  ============
 corner   ron_max_ohm   ron_min_ohm
