@@ -100,6 +100,19 @@ class Cell:
         return {"cells": {}, "instances": []}
 
 
+@dataclass(frozen=True)
+class Composite(Cell):
+    """A cell made of other cells; netlist() gives every instance as (name, cell, nets) without the supplies."""
+
+    def netlist(self):
+        raise NotImplementedError
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
+        return "\n".join(lines + [".ends", ""])
+
+
 def register(cell):
     if cell.name in REGISTRY:
         raise ValueError(f"cell {cell.name} is registered twice")

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import pulses
 from .pulses import Parser, crossings, number, read
 
 LATCHES = tuple(range(15, -1, -1))      # D[15] is the most significant bit of a word
@@ -49,17 +50,7 @@ def expected_word(code):
 
 # WAVEFORMS
 def waveforms(time, signals, names, vdd):
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise ValueError(f"vdd must be a positive number of volts, not {vdd!r}")
-    time_ps = np.asarray(time, dtype=float) * 1e12
-    waves = {}
-    for name in names:
-        if name not in signals:
-            raise ValueError(f"no waveform for {label(name)}")
-        waves[name] = np.asarray(signals[name], dtype=float)
-        if waves[name].shape != time_ps.shape:
-            raise ValueError(f"{label(name)} has {waves[name].size} samples, not {time_ps.size}")
-    return time_ps, waves
+    return pulses.waveforms(time, signals, names, vdd, label)
 
 
 def first_after(times, start, stop=math.inf):

@@ -122,20 +122,26 @@ def pulse(time, values, threshold, clock_edge, signal):
     return starts[0], ends[0]
 
 
+def waveforms(time, signals, names, vdd, label=label):
+    """Time in ps and the named waveforms as arrays of the same length; vdd must be a positive number."""
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be a positive number of volts, not {vdd!r}")
+    time_ps = np.asarray(time, dtype=float) * 1e12
+    waves = {}
+    for name in names:
+        if name not in signals:
+            raise ValueError(f"no waveform for {label(name)}")
+        waves[name] = np.asarray(signals[name], dtype=float)
+        if waves[name].shape != time_ps.shape:
+            raise ValueError(f"{label(name)} has {waves[name].size} samples, not {time_ps.size}")
+    return time_ps, waves
+
+
 # FIGURES
 def measure(time, signals, vdd):
     """The figures of the reference pulses in ps, in the order of FIGURES."""
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise ValueError(f"vdd must be a positive number of volts, not {vdd!r}")
+    time_ps, waves = waveforms(time, signals, SIGNALS, vdd)
     threshold = vdd / 2
-    time_ps = np.asarray(time, dtype=float) * 1e12
-    waves = {}
-    for signal in SIGNALS:
-        if signal not in signals:
-            raise ValueError(f"no waveform for {label(signal)}")
-        waves[signal] = np.asarray(signals[signal], dtype=float)
-        if waves[signal].shape != time_ps.shape:
-            raise ValueError(f"{label(signal)} has {waves[signal].size} samples, not {time_ps.size}")
 
     clock_edges = crossings(time_ps, waves[CLOCK], threshold, rising=True)
     if not clock_edges.size:

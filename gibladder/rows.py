@@ -23,9 +23,6 @@ SUPPLIES = ("VDD", "VSS")
 VIA_PITCH = 0.50                # closer stubs of one net share one Via2
 
 
-DEBUG = False
-
-
 def snap(value):
     return round(value / kit.GRID) * kit.GRID
 
@@ -135,8 +132,6 @@ class Row:
                 problems.append(str(error))
                 continue
             self.draw(net, plan, port)
-            if DEBUG:
-                print(net, lines, plan[1])
             return lines
         raise ValueError(f"net {net}: no track fits; {problems[0] if len(problems) == 1 else problems[:3]}")
 

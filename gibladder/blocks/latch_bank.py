@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import kit
-from ..cell import Cell, count, lookup, register
+from ..cell import Composite, count, lookup, register
 from ..layout import DBU, box, new_layout, pin, place, region, to_dbu
 from ..lef import pins as pin_boxes
 from ..primitives.stack import PTAP, RAIL, ROW
@@ -24,7 +24,7 @@ HEAD_GAP = 1.0                  # from the head to the first latch, past the n-w
 
 
 @dataclass(frozen=True)
-class LatchBank(Cell):
+class LatchBank(Composite):
     name: str = "latch_bank"
     taps: int = count(16, 2, 16)
     precharge_delay: int = count(3, 1, 7)       # inverter_tap stages that set the precharge pulse width
@@ -76,11 +76,6 @@ class LatchBank(Cell):
             found.append((f"XL{index}", "nand_latch", ("IN_PULSE", f"REF[{index}]", "PRE_B", f"L{index}")))
             found.append((f"XF{index}", "dff", (f"L{index}", "CK", f"D[{index}]")))
         return found
-
-    def spice(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
-        return "\n".join(lines + [".ends", ""])
 
     def draw(self, layout):
         top = layout.create_cell(self.name)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import kit
-from ..cell import Cell, count, lookup, register
+from ..cell import Composite, count, lookup, register
 from ..layout import DBU, boundary, box, pin, place, region, to_dbu, via1, via2
 from ..lef import pins as pin_boxes
 from ..primitives.stack import PTAP, RAIL
@@ -24,7 +24,7 @@ def snap(value):
 
 
 @dataclass(frozen=True)
-class ReferenceTimeGenerator(Cell):
+class ReferenceTimeGenerator(Composite):
     name: str = "reference_time_generator"
     taps: int = count(16, 2, 16)
     delay: int = count(3, 3, 7)             # inverter_tap stages on the end path of REF[taps-1:1]
@@ -96,11 +96,6 @@ class ReferenceTimeGenerator(Cell):
         # the last tap's stand-in for a next ladder input
         found.append(("XLAST", "inverter_tap", (f"TAP{self.stages}", "LAST")))
         return found
-
-    def spice(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
-        return "\n".join(lines + [".ends", ""])
 
     def first_loads(self, index):
         return [f"XH{index}_{step}" for step in range(1, (self.first_load if index else self.short_loads) + 1)]

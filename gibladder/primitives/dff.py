@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..cell import Cell, register
+from ..cell import Composite, register
 from ..rows import Row
 from .stack import ROW
 
@@ -12,7 +12,7 @@ D_TRACK = 4.06
 
 
 @dataclass(frozen=True)
-class Dff(Cell):
+class Dff(Composite):
     """Static master-slave flip-flop on transmission gates, capturing D at the rising edge of CLK."""
 
     name: str = "dff"
@@ -31,11 +31,6 @@ class Dff(Cell):
                 ("XI2", "pulse_inverter", ("S", "Q")),
                 ("XF2", "inverter_tap", ("Q", "SF")),
                 ("XT4", "dff_gate", ("SF", "S", "CKB", "CK"))]
-
-    def spice(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
-        return "\n".join(lines + [".ends", ""])
 
     def draw(self, layout):
         top = layout.create_cell(self.name)

@@ -1,11 +1,10 @@
-import math
 from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Cell, length, register
 from ..layout import box, pin
 from .inverter_tap import check_fingers
-from .stack import NTAP, RAIL, Stack
+from .stack import RAIL, Stack
 
 # GAP BANDS, from the NMOS Activ top
 NMOS_GATE_BAR = (0.10, 0.30)
@@ -13,7 +12,6 @@ PMOS_GATE_BAR = (0.55, 0.75)
 OUTPUT_BAR = (0.40, 0.66)       # 0.26 um high for a Via1, and 0.19 um under the PMOS source strips
 
 B_DROP = 0.25                   # B's landing then clears the PRE_B landing above it
-PIN_REACH = 0.30                # height of the PRE_B pin at the top of its extension
 
 # The PMOS is folded into two fingers. As one finger of 1 um above the 0.8 um NMOS fingers it would push the
 # n-well tie up and make the cell 4.85 um high, off the ladder row.
@@ -65,12 +63,8 @@ class DynamicNand(Cell):
         stack.strip_to_vdd(pmos, 0)
         stack.strip_to_vdd(pmos, 2)
 
-        # The inner NMOS strip connects to nothing, so on a narrow finger it is lengthened toward the VSS rail
-        # to meet the Metal1 area rule.
-        x0, x1 = nmos.strips[1]
-        reach = math.ceil(kit.METAL1_AREA / (x1 - x0) / kit.GRID - 1e-6) * kit.GRID
-        if reach > nmos.width:
-            box(top, kit.METAL1, x0, nmos.top - reach, x1, nmos.top)
+        # the inner NMOS strip connects to nothing
+        stack.float_strip(nmos, 1)
 
         # output bar
         bar_low, bar_high = stack.gap(*OUTPUT_BAR)
@@ -89,10 +83,7 @@ class DynamicNand(Cell):
         # PRE_B carried up past the PMOS, where a Via1 lands clear of B's
         low, high = stack.gap(*PMOS_GATE_BAR)
         stack.gate_to(pmos, low, high)
-        x0, y0, x1, y1 = stack.gate_pad("right", low, high, pmos)
-        ceiling = stack.vdd_rail[0] - (NTAP - RAIL) / 2 - kit.METAL1_SPACE
-        box(top, kit.METAL1, x0, y0, x1, ceiling)
-        pin(top, "Metal1", "PRE_B", x0, ceiling - PIN_REACH, x1, ceiling)
+        pin(top, "Metal1", "PRE_B", *stack.carry_up(stack.gate_pad("right", low, high, pmos)))
 
         pin(top, "Metal1", "VSS", 0, 0, stack.width, RAIL)
         pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from .. import kit
@@ -64,12 +63,8 @@ class Nand2(Cell):
         stack.strip_to_vdd(pmos, 0)
         stack.strip_to_vdd(pmos, 2)
 
-        # The inner NMOS strip connects to nothing, so on a narrow finger it is lengthened toward the VSS rail
-        # to meet the Metal1 area rule.
-        x0, x1 = nmos.strips[1]
-        reach = math.ceil(kit.METAL1_AREA / (x1 - x0) / kit.GRID - 1e-6) * kit.GRID
-        if reach > nmos.width:
-            box(top, kit.METAL1, x0, nmos.top - reach, x1, nmos.top)
+        # the inner NMOS strip connects to nothing
+        stack.float_strip(nmos, 1)
 
         # output bar
         bar_low, bar_high = stack.gap(*OUTPUT_BAR)

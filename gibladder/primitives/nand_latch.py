@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..cell import Cell, register
+from ..cell import Composite, register
 from ..rows import Row
 from .stack import ROW
 
@@ -11,7 +11,7 @@ PRE_TRACK = 4.06
 
 
 @dataclass(frozen=True)
-class NandLatch(Cell):
+class NandLatch(Composite):
     """Dynamic NAND latch (Katic et al., Fig. 5): X is precharged, and discharges only while IN and REF overlap.
 
     The keeper closes a loop with the X inverter, so that a node left part way by an overlap near the minimum
@@ -28,11 +28,6 @@ class NandLatch(Cell):
                 ("XI", "pulse_inverter", ("X", "Y")),
                 ("XK", "keeper_nand", ("PRE_B", "Y", "X")),
                 ("XO", "latch_nand", ("PRE_B", "Y", "OUT"))]
-
-    def spice(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
-        return "\n".join(lines + [".ends", ""])
 
     def draw(self, layout):
         top = layout.create_cell(self.name)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from .. import kit
@@ -18,6 +19,7 @@ PAD_OFFSET = 0.32               # gate pad centre from the nearest Activ edge
 PAD_HALF = 0.13
 PAD_POLY_HALF = 0.15            # poly of the contact's via_stack
 PAD_REACH = 0.25                # pad Metal1 half height, for area
+PIN_REACH = 0.30                # height of a carried gate pin, where it takes a Via1
 
 
 @dataclass
@@ -120,6 +122,29 @@ class Stack:
         x0, x1 = device.strips[index]
         middle = device.bottom + device.width / 2
         box(self.top, kit.METAL1, x0, min(middle, y), x1, max(middle, y))
+
+    def float_strip(self, device, index):
+        """A strip that connects to nothing, lengthened toward the VSS rail where it is too short for the Metal1
+        area rule."""
+        x0, x1 = device.strips[index]
+        reach = math.ceil(kit.METAL1_AREA / (x1 - x0) / kit.GRID - 1e-6) * kit.GRID
+        if reach > device.width:
+            box(self.top, kit.METAL1, x0, device.top - reach, x1, device.top)
+
+    def carry_down(self, landing):
+        """A gate pad's landing carried on Metal1 down beside the NMOS, clear of the gap's Metal2; the pin box
+        is the bottom PIN_REACH of it, where a Via1 lands."""
+        x0, _, x1, y1 = landing
+        bottom = RAIL + kit.METAL1_SPACE
+        box(self.top, kit.METAL1, x0, bottom, x1, y1)
+        return x0, bottom, x1, bottom + PIN_REACH
+
+    def carry_up(self, landing):
+        """The same, up beside the PMOS to the spacing below the n-well tie."""
+        x0, y0, x1, _ = landing
+        ceiling = self.vdd_rail[0] - (NTAP - RAIL) / 2 - kit.METAL1_SPACE
+        box(self.top, kit.METAL1, x0, y0, x1, ceiling)
+        return x0, ceiling - PIN_REACH, x1, ceiling
 
     def gate_to(self, device, y0, y1):
         """Poly from every finger of a device to a bar in the gap."""

@@ -4,14 +4,13 @@ from .. import kit
 from ..cell import Cell, count, length, register
 from ..layout import box, pin
 from .inverter_tap import check_fingers
-from .stack import NTAP, RAIL, Stack
+from .stack import Stack
 
 # GAP BANDS, from the NMOS Activ top
 NMOS_GATE_BAR = (0.10, 0.30)
 PMOS_GATE_BAR = (0.55, 0.75)
 A_BAR = (0.115, 0.315)
 B_BAR = (0.535, 0.735)
-PIN_REACH = 0.30                # height of the gate pins where they take a Via1
 
 
 @dataclass(frozen=True)
@@ -60,16 +59,10 @@ class TransmissionGate(Cell):
         # where a Via1 can land clear of the bars.
         low, high = stack.gap(*NMOS_GATE_BAR)
         stack.gate_to(nmos, low, high)
-        x0, y0, x1, y1 = stack.gate_pad("left", low, high, nmos)
-        bottom = RAIL + kit.METAL1_SPACE
-        box(top, kit.METAL1, x0, bottom, x1, y1)
-        pin(top, "Metal1", "EN", x0, bottom, x1, bottom + PIN_REACH)
+        pin(top, "Metal1", "EN", *stack.carry_down(stack.gate_pad("left", low, high, nmos)))
         low, high = stack.gap(*PMOS_GATE_BAR)
         stack.gate_to(pmos, low, high)
-        x0, y0, x1, y1 = stack.gate_pad("right", low, high, pmos)
-        ceiling = stack.vdd_rail[0] - (NTAP - RAIL) / 2 - kit.METAL1_SPACE
-        box(top, kit.METAL1, x0, y0, x1, ceiling)
-        pin(top, "Metal1", "EN_B", x0, ceiling - PIN_REACH, x1, ceiling)
+        pin(top, "Metal1", "EN_B", *stack.carry_up(stack.gate_pad("right", low, high, pmos)))
 
         pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
         pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
