@@ -108,17 +108,14 @@ class Row:
         self.x = snap(self.x + frame.width() * DBU)
 
     # ROUTING
-    def route(self, net, track=None, join=None, port=False, at=None):
+    def route(self, net, track=None, join=None, port=False):
         """Wires one net. track is one y or a pair; join is the (instance, port) whose stub reaches both.
-
-        at gives the x of the via on named pins, {(instance, port): x}. Without a track, the free track
-        nearest to the pins is taken.
+        Without a track, the free track nearest to the pins is taken.
         """
         found = self.pins.get(net)
         if not found:
             raise ValueError(f"no pins on net {net}")
-        at = at or {}
-        spots = [self.spot(pin, at.get((pin.instance, pin.port), self.far_end(pin))) for pin in found]
+        spots = [self.spot(pin, self.far_end(pin)) for pin in found]
         if track is None:
             middle = sum(y for _, y, _ in spots) / len(spots)
             choices = [[y] for y in sorted(tracks(self.height), key=lambda y: abs(y - middle))]
@@ -145,14 +142,11 @@ class Row:
         ends = (snap(x0 + PAD[0] + EDGE), snap(x1 - PAD[0] - EDGE))
         return max(ends, key=lambda end: min((abs(end - other) for other in others), default=0.0))
 
-    def spot(self, pin, x=None):
-        """Where a pin takes its via: x, y and whether a Via1 is needed."""
+    @staticmethod
+    def spot(pin, x=None):
+        """Where a pin takes its via: x (by default its middle), y and whether a Via1 is needed."""
         x0, y0, x1, y1 = pin.area
-        if x is None:
-            x = (x0 + x1) / 2
-        elif not x0 + EDGE <= x <= x1 - EDGE:
-            raise ValueError(f"{pin.instance}.{pin.port}: via x {x} is off its pin {pin.area}")
-        return snap(x), snap((y0 + y1) / 2), pin.metal == "Metal1"
+        return snap((x0 + x1) / 2 if x is None else x), snap((y0 + y1) / 2), pin.metal == "Metal1"
 
     def plan(self, net, found, spots, lines, join):
         """Stubs of one net on the given tracks; ValueError when a stub or a track piece would clash."""
@@ -204,10 +198,9 @@ class Row:
         short = max(0.0, need - (high - low))
         tries = [(low - short / 2, high + short / 2), (low, high + short), (low - short, high)] if short else \
                 [(low, high)]
-        owned = [(other, shape) for other, shape in self.metal2]
         for bottom, top in tries:
             shape = (x - PAD[0], snap(bottom), x + PAD[0], snap(top))
-            clash = [(other, found) for other, found in owned if other != net and
+            clash = [(other, found) for other, found in self.metal2 if other != net and
                      overlap(shape, found, kit.METAL2_SPACE - 1e-6)]
             if not clash:
                 return shape
