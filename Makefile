@@ -5,7 +5,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
-BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses latch_words latch_delta latch_ladder
+BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses latch_words latch_delta latch_ladder \
+	settling vtc_linearity ramp_memory gain_range
 MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta
 SOURCES := $(filter-out gibladder/layout_check.py,$(wildcard gibladder/*.py gibladder/*/*.py))
 

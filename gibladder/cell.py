@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from . import kit
 
 REGISTRY = {}
+SUPPLIES = ("VDD", "VSS")
 
 
 def length(default, low, high):
@@ -102,14 +103,23 @@ class Cell:
 
 @dataclass(frozen=True)
 class Composite(Cell):
-    """A cell made of other cells; netlist() gives every instance as (name, cell, nets) without the supplies."""
+    """A cell made of other cells; netlist() gives every instance as (name, cell, nets).
+
+    The nets follow the cell's ports in order. Ports left over at the end must be supplies, and are joined to the
+    supply of the same name.
+    """
 
     def netlist(self):
         raise NotImplementedError
 
     def spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [f"{name} {' '.join(nets)} VDD VSS {cell}" for name, cell, nets in self.netlist()]
+        for name, cell, nets in self.netlist():
+            rest = lookup(cell).ports[len(nets):]
+            if any(port not in SUPPLIES for port in rest):
+                raise ValueError(f"{self.name}: instance {name} of {cell} leaves ports {', '.join(rest)} "
+                                 "unconnected; only supplies may be left to join by name")
+            lines.append(f"{name} {' '.join((*nets, *rest))} {cell}")
         return "\n".join(lines + [".ends", ""])
 
 

@@ -38,9 +38,10 @@ def number(field):
 
 
 # READING
-def read(path, signals=SIGNALS, label=label):
+def read(path, signals=SIGNALS, label=label, scale="time"):
     """Time in seconds and the waveforms of an ngspice wrdata file written with wr_vecnames and wr_singlescale,
-    keyed by signal name (by default clk_ref, ref15 ... ref0); label names a signal in messages."""
+    keyed by signal name (by default clk_ref, ref15 ... ref0); label names a signal in messages. A DC sweep's
+    file is read with the sweep's scale name (v-sweep) in place of time."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -55,9 +56,9 @@ def read(path, signals=SIGNALS, label=label):
     if all(number(field) is not None for field in columns):
         raise ValueError(f"waveform file {path} has no header line of vector names (wr_vecnames not set?)")
     names = [signal_name(column) for column in columns]
-    times = [index for index, name in enumerate(names) if name == "time"]
+    times = [index for index, name in enumerate(names) if name == scale]
     if len(times) != 1:
-        raise ValueError(f"waveform file {path} has {len(times)} time columns, not exactly one "
+        raise ValueError(f"waveform file {path} has {len(times)} {scale} columns, not exactly one "
                          f"(wr_singlescale not set?)")
     positions = {}
     for index, name in enumerate(names):
@@ -88,8 +89,8 @@ def read(path, signals=SIGNALS, label=label):
     steps = np.flatnonzero(np.diff(time) <= 0)
     if steps.size:
         line_number = lines[steps[0] + 2][0]
-        raise ValueError(f"time does not increase at line {line_number} of {path} "
-                         f"({time[steps[0]]:g} s, then {time[steps[0] + 1]:g} s)")
+        raise ValueError(f"{scale} does not increase at line {line_number} of {path} "
+                         f"({time[steps[0]]:g}, then {time[steps[0] + 1]:g})")
     return time, {name: table[:, index] for name, index in positions.items()}
 
 

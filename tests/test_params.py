@@ -91,16 +91,22 @@ def narrow_fingers():
             for item in sized(cell, "length") if item.name.endswith("width")]
 
 
+def narrow_width(cell, name):
+    """A width that two fingers split below the narrowest finger the cell draws, and still inside its limits."""
+    item = next(item for item in sized(cell, "length") if item.name == name)
+    return max(0.2, item.metadata["low"])
+
+
 @pytest.mark.parametrize("cell, name", narrow_fingers())
 def test_finger_too_narrow(cell, name):
     with pytest.raises(ValueError, match=rf"{name}\b.*0\.15 um"):
-        cell(**{name: 0.2}, **{item.name: 2 for item in sized(cell, "count")})
+        cell(**{name: narrow_width(cell, name)}, **{item.name: 2 for item in sized(cell, "count")})
 
 
 @pytest.mark.parametrize("cell, name", narrow_fingers())
 def test_finger_message_names_count(cell, name):
     counts = [item.name for item in sized(cell, "count")]
     with pytest.raises(ValueError) as error:
-        cell(**{name: 0.2}, **{count: 2 for count in counts})
+        cell(**{name: narrow_width(cell, name)}, **{count: 2 for count in counts})
     assert any(re.search(rf"\b{count}\b", str(error.value)) for count in counts), \
         f"{error.value} names none of {counts}"

@@ -5,7 +5,7 @@ from .. import kit
 from ..cell import Cell
 from .. import layout as draw
 from ..layout import box, pcell, pin, place, um
-from .guard_ring import GuardRing
+from .guard_ring import GuardRing, contact_row, square
 from .stack import spans
 
 # ROW GEOMETRY (um, from the Activ edge on the drain side unless named otherwise)
@@ -23,6 +23,10 @@ STRAP_START = 0.60              # last dummy's Activ to the first strap
 STRAP_PITCH = 0.60
 STRAP_WIDTH = 0.30
 PSD_REACH = 0.30                # pSD past the PMOS Activ, as the PCell draws it
+LATCHUP = 18.0                  # Activ to the nearest tie, under the 20 um of LU.a and LU.b
+BAND = 0.40                     # tie band between two pairs of rows, Activ and Metal1 height
+BAND_CLEAR = 0.40               # track edge to a tie band
+BAND_END = 0.30                 # band Activ short of the ring's, so that the ring stays one closed loop
 
 
 @dataclass(frozen=True)
@@ -91,14 +95,23 @@ def gap(first, second):
     return math.hypot(first[0] - second[0], first[1] - second[1])
 
 
+@dataclass(frozen=True)
 class MatchedArray(Cell):
     """Rows of equal devices placed common-centroid, a dummy at both ends of every row, inside a guard ring.
 
-    Subclasses give the device kind, the groups, the rail net and the port order.
+    Subclasses give the device kind, the groups, the rail net and the port order. With `shield`, a track on the
+    body net parts every gate track from the signal tracks beside it.
     """
+
+    shield: bool = False
 
     kind = "mirror"
     device = "nmos"
+
+    def __post_init__(self):
+        if not isinstance(self.shield, bool):
+            raise ValueError(f"shield must be True or False, not {type(self.shield).__name__} {self.shield!r}")
+        super().__post_init__()
 
     # NETS
     def groups(self):
@@ -124,8 +137,22 @@ class MatchedArray(Cell):
                     nets.append(net)
         return nets
 
+    def bundle_nets(self):
+        """Tracks of a bundle from the devices outwards. The first track has only Metal1 stubs on its device
+        side, so it gets a shield on its far side alone."""
+        nets = self.track_nets()
+        if not self.shield:
+            return nets
+        gates = {group.gate for group in self.groups()}
+        found = nets[:1]
+        for net in nets[1:]:
+            if net in gates or found[-1] in gates:
+                found.append(self.body_net)
+            found.append(net)
+        return found
+
     def strap_nets(self):
-        return self.track_nets() + ([self.rail_net] if self.rail_net != self.body_net else [])
+        return self.bundle_nets() + ([self.rail_net] if self.rail_net != self.body_net else [])
 
     def grid(self):
         return centroid_grid(self.groups(), self.rows)
@@ -153,26 +180,10 @@ class MatchedArray(Cell):
         span = max(x1 for _, x1 in activ) - min(x0 for x0, _ in activ)
         finger = self.width / self.fingers
         grid = self.grid()
-        nets = self.track_nets()
+        nets = self.bundle_nets()
         straps = self.strap_nets()
         margin = GuardRing(tie=self.tie)
         start = margin.margin + margin.ring_width + CLEAR
-
-        # rows from the bottom as (base, direction), base at the Activ edge on the drain side
-        reach = FIRST_TRACK + (len(nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
-        rows, cursor = [], start
-        for row in range(self.rows):
-            if row % 2 == 0 and row + 1 < self.rows:
-                rows.append((cursor + reach, -1))
-            elif row % 2 == 0:
-                base = cursor + finger + SOURCE_ZONE + RAIL
-                rows.append((base, 1))
-                cursor = base + reach + PAIR_GAP
-            else:
-                base = rows[-1][0] + 2 * (finger + SOURCE_ZONE) + RAIL
-                rows.append((base, 1))
-                cursor = base + reach + PAIR_GAP
-        top_edge = cursor - PAIR_GAP
 
         # columns: a dummy, the grid, a dummy, then the straps
         pitch = span + DEVICE_SPACE
@@ -180,10 +191,57 @@ class MatchedArray(Cell):
         strap_x = [xs[-1] + span + STRAP_START + STRAP_WIDTH / 2 + index * STRAP_PITCH
                    for index in range(len(straps))]
         right_edge = strap_x[-1] + STRAP_WIDTH / 2
+
+        # rows, with tie bands between pairs wherever the ring alone is too far for latch-up
+        reach = FIRST_TRACK + (len(nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+        across = (start - CLEAR, right_edge + CLEAR)
+        bands = set()
+        while True:
+            rows, band_y, top_edge = self.stack_rows(start, reach, finger, bands)
+            worst = self.latchup_distance(rows, band_y, finger, (xs[0], xs[-1] + span), across,
+                                          (start - CLEAR, top_edge + CLEAR))
+            free = [gap for gap in range((self.rows - 1) // 2) if gap not in bands]
+            if worst <= LATCHUP or not free:
+                break
+
+            def after(gap):
+                rows, band_y, top_edge = self.stack_rows(start, reach, finger, bands | {gap})
+                return self.latchup_distance(rows, band_y, finger, (xs[0], xs[-1] + span), across,
+                                             (start - CLEAR, top_edge + CLEAR))
+            bands.add(min(free, key=lambda gap: (after(gap), gap)))
+
         ring = GuardRing(name=f"{self.name}_ring", tie=self.tie,
                          inner_width=snap(right_edge + 2 * CLEAR - start),
                          inner_height=snap(top_edge + 2 * CLEAR - start))
-        return Plan(device, strips, gates, span, finger, grid, nets, straps, rows, xs, strap_x, right_edge, ring)
+        return Plan(device, strips, gates, span, finger, grid, nets, straps, rows, xs, strap_x, right_edge, ring,
+                    band_y)
+
+    def stack_rows(self, start, reach, finger, bands):
+        """Rows from the bottom as (base, direction), base at the Activ edge on the drain side; the centre of
+        the tie band after each pair named in bands; and the top edge of the last bundle."""
+        rows, band_y, cursor = [], [], start
+        for row in range(self.rows):
+            if row % 2 == 0 and row + 1 < self.rows:
+                rows.append((cursor + reach, -1))
+                continue
+            if row % 2 == 0:
+                base = cursor + finger + SOURCE_ZONE + RAIL
+            else:
+                base = rows[-1][0] + 2 * (finger + SOURCE_ZONE) + RAIL
+            rows.append((base, 1))
+            cursor = base + reach + PAIR_GAP
+            if row // 2 in bands:
+                band_y.append(snap(base + reach + BAND_CLEAR + BAND / 2))
+                cursor = base + reach + 2 * BAND_CLEAR + BAND
+        return rows, band_y, cursor - PAIR_GAP
+
+    @staticmethod
+    def latchup_distance(rows, band_y, finger, span, across, up):
+        """Largest distance from a device's Activ to the ring or a tie band."""
+        ties = [(up[0] - 1, up[0])] + [(y - BAND / 2, y + BAND / 2) for y in band_y] + [(up[1], up[1] + 1)]
+        sideways = farthest(*span, [(across[0] - 1, across[0]), (across[1], across[1] + 1)])
+        return max(min(sideways, farthest(*sorted((base, base - direction * finger)), ties))
+                   for base, direction in rows)
 
     def draw(self, layout):
         top = layout.create_cell(self.name)
@@ -217,6 +275,9 @@ class MatchedArray(Cell):
             for index, net in enumerate(plan.nets):
                 centre = y(FIRST_TRACK + index * TRACK_PITCH)
                 track_y.setdefault(net, []).append(centre)
+                if self.shield and net == self.body_net:
+                    self.draw_shield(top, centre, opening, ring.ring_width)
+                    continue
                 box(top, kit.METAL2, plan.xs[0], centre - TRACK_WIDTH / 2, plan.right_edge,
                     centre + TRACK_WIDTH / 2)
 
@@ -226,13 +287,30 @@ class MatchedArray(Cell):
                 rail_y.append(self.draw_rail(top, low, high, plan, opening))
 
         # straps, all over the whole height of the bundles
-        levels = {net: track_y.get(net, []) + (rail_y if net == self.rail_net else []) for net in plan.straps}
+        levels = {net: track_y.get(net, []) + (rail_y if net == self.rail_net != self.body_net else [])
+                  for net in plan.straps}
         low = min(min(found) for found in levels.values()) - 0.15
         high = max(max(found) for found in levels.values()) + 0.15
         for net, x in zip(plan.straps, plan.strap_x):
             for level in levels[net]:
                 via2(top, x, level)
-            pin(top, "Metal3", net, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
+            # Shield straps get no pin, because a block takes the body port's first pin box to be the ring's.
+            if self.shield and net == self.body_net:
+                box(top, kit.METAL3, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
+            else:
+                pin(top, "Metal3", net, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
+
+        # tie bands, joined to the ring in Metal1 and for ptap in pSD, their Activ kept apart from the ring's
+        for centre in plan.band_y:
+            low, high = centre - BAND / 2, centre + BAND / 2
+            box(top, kit.ACTIV, opening[0] + BAND_END, low, opening[2] - BAND_END, high)
+            box(top, kit.METAL1, opening[0] - ring.ring_width / 2, low, opening[2] + ring.ring_width / 2, high)
+            if self.tie == "ptap":
+                box(top, kit.PSD, opening[0], low - kit.PSD_PTAP_ENCLOSURE, opening[2],
+                    high + kit.PSD_PTAP_ENCLOSURE)
+            for x in contact_row(opening[0] + BAND_END + kit.CONT_ACTIV_ENCLOSURE,
+                                 opening[2] - BAND_END - kit.CONT_ACTIV_ENCLOSURE):
+                square(top, x, centre)
 
         # well and ports
         width, height = ring.size
@@ -242,6 +320,13 @@ class MatchedArray(Cell):
             opening[2] + ring.ring_width, opening[1])
         box(top, kit.PR_BOUNDARY, 0, 0, width, height)
         return top
+
+    def draw_shield(self, top, centre, opening, ring_width):
+        """A body track from ring to ring, joined to the ring's Metal1 at both ends."""
+        left, right = opening[0] - ring_width / 2, opening[2] + ring_width / 2
+        box(top, kit.METAL2, left - 0.15, centre - TRACK_WIDTH / 2, right + 0.15, centre + TRACK_WIDTH / 2)
+        via1(top, left, centre)
+        via1(top, right, centre)
 
     def wire_device(self, top, island, y, finger, gate_track, drain_track):
         """Sources to the rail, drains and gates out to their tracks."""
@@ -321,6 +406,7 @@ class Plan:
     strap_x: list
     right_edge: float
     ring: GuardRing
+    band_y: list
 
     def labels(self, row):
         return ["dummy"] + [label or "dummy" for label in self.grid[row]] + ["dummy"]
@@ -328,6 +414,15 @@ class Plan:
 
 def snap(value):
     return math.ceil(value / kit.GRID - 1e-6) * kit.GRID
+
+
+def farthest(low, high, ties):
+    """Largest distance from a point of [low, high] to the nearest of the tie spans, which are sorted."""
+    def distance(value):
+        return min(max(start - value, value - end, 0.0) for start, end in ties)
+
+    points = [low, high] + [(first[1] + second[0]) / 2 for first, second in zip(ties, ties[1:])]
+    return max(distance(point) for point in points if low <= point <= high)
 
 
 def via1(cell, x, y):

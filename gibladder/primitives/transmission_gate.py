@@ -74,3 +74,8 @@ register(TransmissionGate())
 
 # the flip-flop's four gates, one finger each
 register(TransmissionGate(name="dff_gate", nmos_width=0.5, pmos_width=0.5, fingers=1))
+
+# the sampling switch of sample_ramp, repeated in parallel, and its trim and boost switches
+register(TransmissionGate(name="sample_switch", nmos_width=2.4, pmos_width=7.2, fingers=6))
+register(TransmissionGate(name="trim_switch", nmos_width=1.0, pmos_width=4.0, fingers=2))
+register(TransmissionGate(name="boost_switch", nmos_width=4.0, pmos_width=8.0, fingers=4))

@@ -1,0 +1,339 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .latches import run_folder, supply
+from .pulses import Parser, crossings, read
+
+SETTLING_FILES = "settling_[0-9]*.txt"
+HELD_FILE = "settling_held.txt"
+STEP_FILE = "settling_held_step.txt"
+VTC_FILES = "vtc_[0-9]*.txt"
+SLOPE_FILES = "vtc_slope_*.txt"
+VTC_GAIN_FILE = "vtc_gain.txt"
+MEMORY_FILE = "ramp_memory.txt"
+GAIN_FILE = "gain_range.txt"
+WORDS = range(16)
+SLOPE_GAINS = (0, 7, 15)
+TAIL = 50e-12                   # s before the gate opens over which the node's direction is read
+CONSTANT = 1e-6                 # V, spread allowed in a source that must be constant over a run
+SLOPE_SPAN = 0.3e-9             # s before the crossing over which the ramp slope is read, at most
+SCALE_TAPS = 16                 # full scale is the slope over 16 tap delays
+SAME_INPUT = 1e-3               # V, inputs closer than this count as the same
+FAR_INPUT = 0.1                 # V, a previous input at least this far away counts as far
+
+
+def label(signal):
+    return {"time_window": "the gate", "vin": "VIN", "ramp": "RAMP"}.get(signal, signal)
+
+
+def constant(values, signal, path):
+    spread = float(np.max(values) - np.min(values))
+    if spread > CONSTANT:
+        raise ValueError(f"{label(signal)} in {path} moves by {spread * 1e3:.3f} mV; it must be constant over a run")
+    return float(np.mean(values))
+
+
+def check_supply(vdd):
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be a positive number of volts, not {vdd!r}")
+
+
+def openings(time, gate, vdd, path):
+    """Times at which the sampling gate opens: the falls of the gate signal through vdd/2."""
+    found = crossings(time, gate, vdd / 2, rising=False)
+    if not found.size:
+        raise ValueError(f"the gate never opens in {path}")
+    return found
+
+
+def only_opening(time, gate, vdd, path):
+    found = openings(time, gate, vdd, path)
+    if found.size != 1:
+        raise ValueError(f"the gate opens {found.size} times in {path}, not once")
+    return float(found[0])
+
+
+def crossing(time, ramp, level, opening, path, stop=math.inf):
+    """Time after the opening at which the ramp first rises through the level, before stop."""
+    start = float(np.interp(opening, time, ramp))
+    if start >= level:
+        raise ValueError(f"RAMP is already at {start:.4f} V, above the level of {level:.4f} V, when the gate "
+                         f"opens at {opening * 1e9:.3f} ns in {path}")
+    found = crossings(time, ramp, level, rising=True)
+    found = found[(found > opening) & (found < stop)]
+    if not found.size:
+        raise ValueError(f"RAMP never crosses {level:.4f} V after the gate opens at {opening * 1e9:.3f} ns "
+                         f"in {path}")
+    return float(found[0])
+
+
+def slope(time, ramp, level, opening, cross):
+    """Ramp slope in V/s just before the crossing, over SLOPE_SPAN or half the ramp if that is shorter."""
+    span = min(SLOPE_SPAN, (cross - opening) / 2)
+    return (level - float(np.interp(cross - span, time, ramp))) / span
+
+
+def endpoint_deviation(inputs, values):
+    """Deviations of values from the straight line through the first and last point, by input."""
+    inputs, values = np.asarray(inputs, dtype=float), np.asarray(values, dtype=float)
+    order = np.argsort(inputs)
+    inputs, values = inputs[order], values[order]
+    if inputs.size < 3:
+        raise ValueError(f"{inputs.size} inputs cannot show a bow; at least three are needed")
+    if np.any(np.diff(inputs) < SAME_INPUT):
+        raise ValueError("two runs have the same input")
+    line = values[0] + (values[-1] - values[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
+    return inputs, values, values - line
+
+
+def largest(deviations):
+    """The deviation of largest magnitude, with its sign."""
+    return float(deviations[np.argmax(np.abs(deviations))])
+
+
+# SETTLING
+def held_values(path):
+    """Settled node of each input, from a DC sweep of VIN with the gate closed and the boost off."""
+    sweep, signals = read(path, ("vin", "settled"), label, scale="v-sweep")
+    return dict(zip(np.round(signals["vin"], 6).tolist(), signals["settled"].tolist()))
+
+
+def decay(path, vdd, settled):
+    """Time constant of the residue over the last quarter of the window, after the boost has ended."""
+    time, signals = read(path, ("time_window", "ramp"), label)
+    starts = crossings(time, signals["time_window"], vdd / 2, rising=True)
+    opening = only_opening(time, signals["time_window"], vdd, path)
+    starts = starts[starts < opening]
+    if not starts.size:
+        raise ValueError(f"the window never starts before the gate opens in {path}")
+    quarter = (opening - starts[-1]) / 4
+    early, late = (float(np.interp(moment, time, signals["ramp"])) - settled for moment in (opening - quarter, opening))
+    if not early > late > 0:
+        raise ValueError(f"the residue in {path} does not decay over the last quarter of the window "
+                         f"({early * 1e3:.3f} mV, then {late * 1e3:.3f} mV)")
+    return quarter / math.log(early / late)
+
+
+def sampled(path, vdd, held):
+    """Input, node at the gate opening and residue of one settling run."""
+    time, signals = read(path, ("vin", "time_window", "ramp"), label)
+    vin = constant(signals["vin"], "vin", path)
+    settled = held.get(round(vin, 6))
+    if settled is None:
+        raise ValueError(f"no settled value for the input of {path} ({vin:g} V)")
+    opening = only_opening(time, signals["time_window"], vdd, path)
+    ramp = signals["ramp"]
+    if opening - TAIL < time[0]:
+        raise ValueError(f"the gate opens at {opening * 1e12:.0f} ps in {path}, too soon to read the node")
+    node = float(np.interp(opening, time, ramp))
+    residue = node - settled
+    moved = node - float(np.interp(opening - TAIL, time, ramp))
+    if residue * moved > 0:
+        raise ValueError(f"RAMP is still moving away from its settled value of {settled:.4f} V when the gate "
+                         f"opens in {path}: {moved * 1e3:+.3f} mV over the last {TAIL * 1e12:.0f} ps at a residue "
+                         f"of {residue * 1e3:+.3f} mV")
+    return vin, node, residue
+
+
+def settling(paths, held_path, step_path, vdd):
+    check_supply(vdd)
+    if not paths:
+        raise ValueError("no settling runs")
+    held = held_values(held_path)
+    stepped = held_values(step_path)
+    runs = [sampled(path, vdd, held) for path in paths]
+    inputs, residues, deviations = endpoint_deviation([run[0] for run in runs], [run[2] for run in runs])
+    nodes = {run[0]: run[1] for run in runs}
+    low, high = nodes[inputs[0]], nodes[inputs[-1]]
+    middle = inputs[len(inputs) // 2]
+    key = round(float(middle), 6)
+    if key not in stepped:
+        raise ValueError(f"{step_path} has no settled value at the middle input, {middle:g} V")
+    tau = decay(paths[[run[0] for run in runs].index(middle)], vdd, held[key])
+    return {
+        "residue_bow_mv": abs(largest(deviations)) * 1e3,
+        "residue_mean_mv": float(np.mean(residues)) * 1e3,
+        "residue_low_mv": float(residues[0]) * 1e3,
+        "residue_high_mv": float(residues[-1]) * 1e3,
+        "vsr_low_v": low,
+        "vsr_high_v": high,
+        "vsr_low_vdd": low / vdd,
+        "vsr_high_vdd": high / vdd,
+        "tail_tau_ns": tau * 1e9,
+        "held_step_mv": (stepped[key] - held[key]) * 1e3,
+    }
+
+
+# VOLTAGE-TO-TIME
+def ramp_run(path, vdd):
+    """Input, GAIN word, node at the gate opening, crossing time after it, slope and level of one run."""
+    time, signals = read(path, ("vin", "word", "time_window", "ramp", "level", "tap"), label)
+    vin = constant(signals["vin"], "vin", path)
+    word = constant(signals["word"], "word", path)
+    if abs(word - round(word)) > 1e-3 or round(word) not in WORDS:
+        raise ValueError(f"GAIN word {word:g} in {path} is not a whole number from 0 to 15")
+    level = constant(signals["level"], "level", path)
+    tap = constant(signals["tap"], "tap", path) * 1e-9
+    if not tap > 0:
+        raise ValueError(f"the tap delay in {path} is {tap:g} s; it must be positive")
+    opening = only_opening(time, signals["time_window"], vdd, path)
+    ramp = signals["ramp"]
+    cross = crossing(time, ramp, level, opening, path)
+    return {"vin": vin, "word": int(round(word)), "sampled": float(np.interp(opening, time, ramp)),
+            "delay": cross - opening, "slope": slope(time, ramp, level, opening, cross), "level": level, "tap": tap}
+
+
+def currents(path):
+    """Ramp current of every GAIN word from a DC sweep of the word, in A, indexed by word."""
+    sweep, signals = read(path, ("word", "current"), label, scale="v-sweep")
+    words = np.round(signals["word"]).astype(int)
+    if np.any(np.abs(signals["word"] - words) > 1e-3) or sorted(words.tolist()) != list(WORDS):
+        raise ValueError(f"{path} must hold every GAIN word from 0 to 15 once, not {signals['word'].tolist()}")
+    found = np.empty(len(WORDS))
+    found[words] = signals["current"]
+    if np.any(found <= 0):
+        raise ValueError(f"{path} has a ramp current at or below zero, at GAIN {int(np.argmin(found))}")
+    return found
+
+
+def nearest_word(current, slope_at, word_at, tap, target=0.32):
+    """GAIN word whose full scale, the slope scaled by current times 16 taps, is nearest the target in V."""
+    scales = slope_at * current / current[word_at] * SCALE_TAPS * tap
+    return int(np.argmin(np.abs(scales - target))), scales
+
+
+def vtc(paths, slope_paths, gain_path, vdd):
+    check_supply(vdd)
+    if not paths:
+        raise ValueError("no input runs")
+    runs = [ramp_run(path, vdd) for path in paths]
+    words = {run["word"] for run in runs}
+    if len(words) != 1:
+        raise ValueError(f"the input runs were taken at GAIN words {sorted(words)}, not at one")
+    word = words.pop()
+
+    # slope runs at the mid input
+    slopes = {}
+    for path in slope_paths:
+        run = ramp_run(path, vdd)
+        if run["word"] in slopes:
+            raise ValueError(f"two slope runs at GAIN {run['word']}")
+        slopes[run["word"]] = run
+    missing = [gain for gain in SLOPE_GAINS if gain not in slopes]
+    if missing:
+        raise ValueError(f"no slope run at GAIN {', '.join(map(str, missing))}")
+
+    # the word must be the one nearest the full scale
+    current = currents(gain_path)
+    tap = runs[0]["tap"]
+    chosen, scales = nearest_word(current, slopes[7]["slope"], 7, tap)
+    if chosen != word:
+        raise ValueError(f"the input runs were taken at GAIN {word}, but GAIN {chosen} is nearest the full scale")
+
+    inputs, delays, deviations = endpoint_deviation([run["vin"] for run in runs], [run["delay"] for run in runs])
+    per_volt = (delays[-1] - delays[0]) / (inputs[-1] - inputs[0])
+    if per_volt >= 0:
+        raise ValueError("the crossing does not come earlier for a higher input")
+    lowest = min(runs, key=lambda run: run["vin"])
+    figures = {
+        "gain_word": word,
+        "full_scale_mv": lowest["slope"] * SCALE_TAPS * tap * 1e3,
+        "bow_mv": abs(largest(deviations) / per_volt) * 1e3,
+        "delay_low_ns": float(delays[0]) * 1e9,
+        "delay_high_ns": float(delays[-1]) * 1e9,
+    }
+    for gain in SLOPE_GAINS:
+        figures[f"slope_gain{gain}_mv_ns"] = slopes[gain]["slope"] * 1e-6
+        figures[f"vsr_gain{gain}_v"] = slopes[gain]["sampled"]
+    return figures
+
+
+# MEMORY
+def memory(path, vdd):
+    """Shift of the crossing time, input-referred, between a conversion after a far input and one after the same."""
+    check_supply(vdd)
+    time, signals = read(path, ("vin", "time_window", "ramp", "level"), label)
+    level = constant(signals["level"], "level", path)
+    ramp = signals["ramp"]
+    opened = openings(time, signals["time_window"], vdd, path)
+    if opened.size < 3:
+        raise ValueError(f"{path} has {opened.size} conversions; at least three are needed")
+    conversions = []
+    for index, opening in enumerate(opened):
+        stop = opened[index + 1] if index + 1 < opened.size else math.inf
+        cross = crossing(time, ramp, level, opening, path, stop)
+        conversions.append((float(np.interp(opening, time, signals["vin"])), cross - opening,
+                            slope(time, ramp, level, opening, cross)))
+
+    after_same, after_far = {}, {}
+    for previous, (vin, delay, rate) in zip(conversions, conversions[1:]):
+        step = abs(vin - previous[0])
+        if step < SAME_INPUT:
+            after_same.setdefault(round(vin, 4), (delay, rate))
+        elif step >= FAR_INPUT:
+            after_far.setdefault(round(vin, 4), (delay, rate))
+    inputs = sorted(set(after_same) | set(after_far))
+    unpaired = [vin for vin in inputs if vin not in after_same or vin not in after_far]
+    if len(inputs) < 2 or unpaired:
+        raise ValueError(f"{path} must convert two inputs each after the same input and after a far one; "
+                         f"unpaired: {', '.join(f'{vin:g} V' for vin in unpaired) or 'none'}")
+    shifts = [(after_far[vin][0] - after_same[vin][0]) * after_same[vin][1] for vin in inputs]
+    return {"shift_low_mv": shifts[0] * 1e3, "shift_high_mv": shifts[-1] * 1e3,
+            "shift_mv": abs(largest(np.array(shifts))) * 1e3}
+
+
+# GAIN RANGE
+def gain_range(path):
+    current = currents(path)
+    steps = np.diff(current) / current[:-1]
+    figures = {f"current_gain{word}_ua": float(current[word]) * 1e6 for word in WORDS}
+    figures["step_max_pct"] = float(np.max(steps)) * 100
+    figures["step_min_pct"] = float(np.min(steps)) * 100
+    figures["range_ratio"] = float(current[-1] / current[0])
+    return figures
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = Parser(prog="python3 -m gibladder.ramps",
+                    description="Settling, voltage-to-time linearity, memory and gain range of sample_ramp from "
+                                "ngspice wrdata files.")
+    benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
+    settling_bench = benches.add_parser("settling", help="residue at the gate opening across the input range")
+    settling_bench.add_argument("--folder", help="folder of the settling files, by default $SIGNOFF_DIR")
+    vtc_bench = benches.add_parser("vtc", help="crossing-time bow, slopes and full scale")
+    vtc_bench.add_argument("--folder", help="folder of the vtc files, by default $SIGNOFF_DIR")
+    memory_bench = benches.add_parser("memory", help="crossing shift after a far input")
+    memory_bench.add_argument("file", nargs="?", help=f"waveform file, by default $SIGNOFF_DIR/{MEMORY_FILE}")
+    gain_bench = benches.add_parser("gain", help="ramp current of every GAIN word")
+    gain_bench.add_argument("file", nargs="?", help=f"DC sweep file, by default $SIGNOFF_DIR/{GAIN_FILE}")
+    for bench in (settling_bench, vtc_bench, memory_bench):
+        bench.add_argument("--vdd", help="supply in volts, by default $SIGNOFF_VDD")
+    try:
+        arguments = parser.parse_args(argv)
+        if arguments.bench == "settling":
+            folder = Path(arguments.folder) if arguments.folder else run_folder()
+            figures = settling(sorted(folder.glob(SETTLING_FILES)), folder / HELD_FILE, folder / STEP_FILE,
+                               supply(arguments.vdd))
+        elif arguments.bench == "vtc":
+            folder = Path(arguments.folder) if arguments.folder else run_folder()
+            figures = vtc(sorted(folder.glob(VTC_FILES)), sorted(folder.glob(SLOPE_FILES)), folder / VTC_GAIN_FILE,
+                          supply(arguments.vdd))
+        elif arguments.bench == "memory":
+            figures = memory(arguments.file or run_folder() / MEMORY_FILE, supply(arguments.vdd))
+        else:
+            figures = gain_range(arguments.file or run_folder() / GAIN_FILE)
+    except ValueError as error:
+        print(f"ramps: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
