@@ -1,5 +1,6 @@
 * sample_ramp ramp current of every GAIN word, written for gibladder.ramps gain
-* The ramp node is held at 0.75 V, inside the ramp's span at every corner.
+* The ramp node is held at 0.75 V, inside the ramp's span at every corner, through an inductor that is a short
+* for the currents and open at 100 MHz, where a unit AC current gives the node's capacitance at GAIN 7.
 
 VDD vdd 0 {vdd}
 IREF iref 0 10u
@@ -8,7 +9,9 @@ VS s_pulse 0 0
 VSB s_pulse_b 0 {vdd}
 VB boost 0 0
 VBB boost_b 0 {vdd}
-VHOLD ramp 0 0.75
+VHOLD hold 0 0.75
+LHOLD ramp hold 1
+IAC 0 ramp dc 0 ac 1
 
 * GAIN WORD, one bit source each
 VWORD word 0 0
@@ -27,6 +30,10 @@ dc vword 0 15 1
 let word = v(word)
 let current = i(vhold)
 wrdata gain_range.txt word current
+alter vword dc = 7
+ac lin 1 100meg 100meg
+let ramp_capacitance_ff = -1e15 / (2 * pi * 100e6 * imag(v(ramp)))
+print ramp_capacitance_ff
 .endc
 
 .end

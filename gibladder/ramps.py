@@ -237,10 +237,10 @@ def vtc(paths, slope_paths, gain_path, vdd):
     per_volt = (delays[-1] - delays[0]) / (inputs[-1] - inputs[0])
     if per_volt >= 0:
         raise ValueError("the crossing does not come earlier for a higher input")
-    lowest = min(runs, key=lambda run: run["vin"])
     figures = {
         "gain_word": word,
-        "full_scale_mv": lowest["slope"] * SCALE_TAPS * tap * 1e3,
+        "full_scale_mv": float(scales[word]) * 1e3,
+        "input_full_scale_mv": SCALE_TAPS * tap / abs(per_volt) * 1e3,
         "bow_mv": abs(largest(deviations) / per_volt) * 1e3,
         "delay_low_ns": float(delays[0]) * 1e9,
         "delay_high_ns": float(delays[-1]) * 1e9,

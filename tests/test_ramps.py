@@ -223,6 +223,7 @@ def test_vtc_of_a_straight_ramp(tmp_path):
     assert figures["gain_word"] == best
     assert figures["bow_mv"] == pytest.approx(0, abs=0.01)
     assert figures["full_scale_mv"] == pytest.approx(slope * 16 * TAP_NS * 1e-9 * 1e3, rel=1e-3)
+    assert figures["input_full_scale_mv"] == pytest.approx(slope * 16 * TAP_NS * 1e-9 * 1e3, rel=1e-3)
     assert figures["slope_gain7_mv_ns"] == pytest.approx(SLOPE * 1e-6, rel=1e-3)
     assert figures["slope_gain0_mv_ns"] == pytest.approx(SLOPE * 10 / 17 * 1e-6, rel=1e-3)
     assert figures["vsr_gain15_v"] == pytest.approx(0.19 + V_SG, abs=1e-4)

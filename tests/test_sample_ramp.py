@@ -137,7 +137,7 @@ def test_mirror_record_follows_the_placement(built):
 
 def test_ramp_mirror_keeps_its_sizes():
     mirror = lookup("ramp_mirror")
-    assert (mirror.reference, tuple(mirror.outputs), mirror.rows) == (3, (10, 1, 2, 4, 8, 24, 24), 8)
+    assert (mirror.reference, tuple(mirror.outputs), mirror.rows) == (3, (12, 1, 2, 4, 8, 24, 24), 8)
 
 
 # GATE TRACK SHIELD
@@ -176,4 +176,4 @@ def test_half_width_fault_halves_the_ramp_mirror_ratio(tmp_path):
     good = lookup("ramp_mirror").spice()
     for text, units in ((good, 3), (faulty.stdout, 6)):
         assert text.count("XMREF_") == 2 * units
-        assert text.count("XMOUT0_") == 2 * 10
+        assert text.count("XMOUT0_") == 2 * 12

@@ -492,7 +492,7 @@ def centre_y(shape):
     return (shape[1] + shape[3]) / 2
 
 
-# The ramp mirror: 3 reference units on IREF give 3.3 uA a unit, 10 fixed units, the trim units 1, 2, 4 and 8,
+# The ramp mirror: 3 reference units on IREF give 3.3 uA a unit, 12 fixed units, the trim units 1, 2, 4 and 8,
 # and the boost leg as two groups of 24.
-register(MirrorArray(name="ramp_mirror", reference=3, outputs=(10, 1, 2, 4, 8, 24, 24), rows=8, shield=True))
+register(MirrorArray(name="ramp_mirror", reference=3, outputs=(12, 1, 2, 4, 8, 24, 24), rows=8, shield=True))
 register(SampleRamp())
