@@ -1,7 +1,8 @@
 * sample_ramp memory: five conversions 12.5 ns apart, written for gibladder.ramps memory
 * The inputs are 0.02, 0.02, 0.36, 0.36 and 0.02 V, so each end of the range is converted once after the
 * same input and once after the far one. The first conversion starts the node at VDD and only sets the state.
-* GAIN is the word near the corner's need (6, 1 and 12 at tt, ss and ff), and a fixed level stands in for Vref.
+* GAIN is the word near the corner's need (7, 1 and 14 at tt, ss and ff, those that vtc_linearity picks), and
+* a fixed level stands in for Vref.
 
 VDD vdd 0 {vdd}
 
@@ -10,7 +11,7 @@ VDD vdd 0 {vdd}
 .param window = {vdd < 1.14 ? 3.1n : vdd < 1.26 ? 2.0n : 1.3n}
 * The level is the highest Vref that keeps 0.18 V across the ramp mirror.
 .param level = {vdd - 0.18}
-.param gain_word = {vdd < 1.14 ? 1 : vdd < 1.26 ? 6 : 12}
+.param gain_word = {vdd < 1.14 ? 1 : vdd < 1.26 ? 7 : 14}
 .param period = 12.5n
 .param start = 0.5n
 .param edge = 40p

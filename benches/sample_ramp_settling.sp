@@ -9,8 +9,8 @@ VDD vdd 0 {vdd}
 * CORNER TIMING
 * signoff gives the deck only vdd, so the corner's window is chosen by supply (1.08 V ss, 1.2 V tt, 1.32 V ff).
 .param window = {vdd < 1.14 ? 3.1n : vdd < 1.26 ? 2.0n : 1.3n}
-* GAIN is the word near the corner's need.
-.param gain_word = {vdd < 1.14 ? 1 : vdd < 1.26 ? 6 : 12}
+* GAIN is the word near the corner's need (7, 1 and 14 at tt, ss and ff, those that vtc_linearity picks).
+.param gain_word = {vdd < 1.14 ? 1 : vdd < 1.26 ? 7 : 14}
 .param start = 0.2n
 .param edge = 40p
 .param hold = 0.2n

@@ -110,7 +110,8 @@ def decay(path, vdd, settled):
     if not starts.size:
         raise ValueError(f"the window never starts before the gate opens in {path}")
     quarter = (opening - starts[-1]) / 4
-    early, late = (float(np.interp(moment, time, signals["ramp"])) - settled for moment in (opening - quarter, opening))
+    early, late = (float(np.interp(moment, time, signals["ramp"])) - settled
+                   for moment in (opening - quarter, opening))
     if not early > late > 0:
         raise ValueError(f"the residue in {path} does not decay over the last quarter of the window "
                          f"({early * 1e3:.3f} mV, then {late * 1e3:.3f} mV)")
