@@ -76,14 +76,14 @@ are at VDD/2, and the starts are taken from the rising edge of CLK_REF.
 The table comes from ``signoff sim signoff/pulse_adc.toml ref_pulses --corner CORNER`` (signoff 1.6c) on the
 netlist extracted with RC parasitics, at commit 8c22eb3.
 
-=======  ============  ===========  =============  ============  ===========  ===========  ===========
-corner   tap_delay_ps  spread (ps)  REF[15] start  REF[15:1]     REF[15:1]    REF[0]       REF[0] end
-                                    (ps)           width (ps)    / T_tap      / T_tap      early / T_tap
-=======  ============  ===========  =============  ============  ===========  ===========  ===========
-tt       277.7         7.3          467.8          249.8..251.1  0.900..0.905  0.379       0.52
-ss       431.6         11.0         736.2          397.2..399.6  0.921..0.926  0.376       0.55
-ff       189.6         5.1          315.7          168.0..169.3  0.886..0.893  0.373       0.52
-=======  ============  ===========  =============  ============  ===========  ===========  ===========
+======  ============  ===========  =============  ============  ============  =======  =============
+corner  tap_delay_ps  spread (ps)  REF[15] start  REF[15:1]     REF[15:1]     REF[0]   REF[0] end
+                                   (ps)           width (ps)    / T_tap       / T_tap  early / T_tap
+======  ============  ===========  =============  ============  ============  =======  =============
+tt      277.7         7.3          467.8          249.8..251.1  0.900..0.905  0.379    0.52
+ss      431.6         11.0         736.2          397.2..399.6  0.921..0.926  0.376    0.55
+ff      189.6         5.1          315.7          168.0..169.3  0.886..0.893  0.373    0.52
+======  ============  ===========  =============  ============  ============  =======  =============
 
 The plan's targets are T_tap = 250, 390 and 168 ps. The extracted ladder is 11 % slower at tt, mostly from
 the tap wires, which run the width of a slot (19.4 um). The ratio of every width to T_tap moves by less
@@ -193,7 +193,7 @@ copy whose precharge PMOS has lost the Metal1 strip from its drain to node X, an
 it.
 
 Figures
-~~~~~~
+~~~~~~~
 
 Two benches drive the extracted bank (parasitics = "rc") at the corners of the specification. Both place
 the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to 100%, on the timing of the
@@ -318,3 +318,187 @@ I_stack = 195 uA (IN and REF at VDD, X at VDD/2), so C_X VDD/2 / I_stack is 14.9
 same schematic. That case fails and is kept under miss:latch_delta_hand. The bench takes the overlap between
 the 50% points of ramps 41.7 ps long, and both gates are fully on only for one ramp time less, so the
 estimate plus that time (56.6 ps) is held within 0.75 to 1.33 of the bench in a second case.
+
+sample_ramp
+-----------
+
+The voltage-to-time converter of the converter (Katic et al., section 5, Fig. 7 and Fig. 8). During the
+sampling pulse a PMOS source follower drives the sampling node to V_S&R = VIN + V_SG through the sampling
+switch. When the gate opens, the ramp current charges the node from there with a constant slope, and the
+comparator will time its crossing of Vref. The ramp current also biases the follower while the gate is
+closed, and a boost leg adds about three times as much during the first half of the window.
+
+==========  =========  =========================================================================
+port        direction  function
+==========  =========  =========================================================================
+VIN         input      analog input, gate of the follower (Metal2, right edge)
+S_PULSE     input      sampling pulse, high closes the gate (Metal2, right edge)
+S_PULSE_B   input      its complement (Metal3, right edge)
+BOOST       input      boost pulse, high turns the boost leg on (Metal3, right edge)
+BOOST_B     input      its complement (Metal3, right edge)
+IREF        inout      10 uA sunk from the block, the ramp mirror's diode and gate (Metal3, left edge)
+GAIN[3:0]   input      ramp current trim, static (Metal3, right edge)
+RAMP        output     the sampling node, to the comparator (Metal3, right edge)
+VDD         supply     Metal3 strap along the top edge
+VSS         ground     Metal3 strap along the bottom edge
+==========  =========  =========================================================================
+
+The boost is taken as an input, made by the timing generator, which will build the sampling window and the
+boost's end from the same delay chain as the ladder, so that both track the tap delay over PVT. The benches
+turn it on with S_PULSE and off half a window later.
+
+Circuit
+~~~~~~~
+
+==================  ===============================================================  ===================
+part                devices                                                          cell
+==================  ===============================================================  ===================
+follower            PMOS 40 um in 8 fingers, L 0.5 um, body and n-well on FS         source_follower
+sampling switch     twelve transmission gates in parallel, 28.8 um NMOS and          sample_switch
+                    86.4 um PMOS in all, L 0.13 um
+sampling capacitor  four 8.12 um cap_cmim units, 400.8 fF                            cmim_array
+ramp mirror         PMOS units of two 4 um by 1 um devices: reference 3, fixed 12,   ramp_mirror
+                    trim 1, 2, 4 and 8, boost 24 and 24
+trim switches       one transmission gate and one inverter for each GAIN bit         trim_switch and
+                                                                                     inverter_tap
+boost switch        one transmission gate from the boost leg into FS                 boost_switch
+gate decoupling     nine 12.8 um cap_cmim units from IREF to VDD, 2.2 pF             cmim_decoupler
+==================  ===============================================================  ===================
+
+With IREF at 10 uA a unit carries 3.3 uA, so I_ramp = 3.3 uA (12 + GAIN), 40 uA to 90 uA. The gain trim is
+the trim outputs of the same mirror_array as the fixed units, switched into RAMP by GAIN, so the separate
+gain_trim cell of the plan is not needed and its row is dropped. The boost leg (48 units, 160 uA, about
+2.5 times the ramp current at tt) feeds the follower's source FS directly, so that it does not pass the
+sampling switch.
+
+The plan starts from 5 reference units (2 uA a unit) and a 20 um follower, for a 400 fF node. The extracted
+node is about twice that: 856 fF at tt with GAIN 7, of which 401 fF is the capacitor and the rest the
+drains of the mirror outputs and switches and the mirror's output tracks (the trim outputs that are on add
+their own tracks). With 2 uA units the top word gave about 275 mV of full scale at tt and 198 mV at ff. With
+3 reference units and 12 fixed units, the word nearest 320 mV is 7, 1 and 14 at tt, ss and ff, one word
+inside each end of the range. The follower was widened to 40 um with the current, to keep V_SG near the
+plan's 0.48 V to 0.50 V at the tt need. The largest gain step is one unit in 12, 8.3 %.
+
+The sampling switch was sized by a schematic sweep with ideal currents: its on-resistance and channel
+charge change with the node voltage and are the largest source of the settling bow (see Figures). With
+three times as much PMOS as NMOS, twelve gates in parallel cut the tt bow from 3.8 mV to 1.0 mV against
+six, though not at ss and ff (2.5 mV to 2.6 mV, and 0.8 mV to 1.2 mV).
+
+Layout
+~~~~~~
+
+The ramp mirror, in its own n-well guard ring, takes the left of the block, with the 2.2 pF decoupler over
+its upper half. The decoupler's bottom plate is a VDD sheet over the mirror, and its IREF bus runs straight
+onto the mirror's REF strap. The mirror's gate tracks are shielded by VDD tracks (see mirror_array in the
+cell notes), because RAMP and the trim outputs swing every conversion. Right of the mirror, a row holds the
+boost switch and the four inverter and trim switch pairs, and above it the twelve sampling switches with the
+capacitor directly over them. Each switch reaches the RAMP bus by a short Metal3 drop. The follower sits at
+the right end of the sampling row in its own n-well, 3 um from the other wells. RAMP and FS cross the
+digital lines but never run beside them, and every digital line keeps at least 1 um from them. The block is
+123.6 um by 79.2 um (9796 um2).
+
+The layout check passes on the mirror inside the block: the block's matched record lists the ramp_mirror
+instance.
+
+Figures
+~~~~~~~
+
+Four benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
+signoff 1.6c). Each takes the corner from its supply, because signoff passes it nothing else. IREF is an
+ideal 10 uA sink, and a fixed level of VDD - 0.18 V, the highest Vref that the plan allows against the
+mirror's headroom, stands in for Vref. The sampling window is 2.0, 3.1 and 1.3 ns at tt, ss and ff.
+
+- gain_range (benches/sample_ramp_gain.sp) holds RAMP at 0.75 V, reads I_ramp at every GAIN word, and
+  measures the node's capacitance at GAIN 7 with a unit AC current at 100 MHz.
+- settling (benches/sample_ramp_settling.sp) starts the node at VDD and closes the gate for one window at
+  nine inputs from 0.02 V to 0.36 V. The residue is the node at the gate opening less its settled value, an
+  operating point with the gate closed and the boost off. A transient hold would not settle, because the
+  mirror gate takes tens of nanoseconds to recover from the sampling step. The bench also reports the time
+  constant of the residue over the last quarter of the window, and how far the settled node moves for one
+  unit of ramp current (for the follower's gm).
+- vtc_linearity (benches/sample_ramp_vtc.sp) measures the slope just before the crossing at GAIN 0, 7 and 15
+  at 0.19 V, picks the word whose full scale (the slope times 16 tap delays of the extracted ladder) is
+  nearest 320 mV, and then times the crossing after the gate opens at nine inputs. The bow is the largest
+  distance of the crossing times from their end-point line, input-referred.
+- ramp_memory (benches/sample_ramp_memory.sp) converts 0.02, 0.02, 0.36, 0.36 and 0.02 V at 12.5 ns and
+  compares each end of the range after the far input with the same input after itself, input-referred by the
+  slope at the crossing.
+
+gibladder.ramps reads the waveforms. The gain and VTC figures are from commit 23cc71d, and the settling and
+memory figures from f46d30b, which only moved the two benches' GAIN words to those that vtc_linearity picks.
+The layout is the same in both.
+
+======================================  =============  =============  =============  ======
+figure                                  tt             ss             ff             target
+======================================  =============  =============  =============  ======
+residue after the end-point line (mV)   2.94           3.02           0.90           1.0
+mean residue (mV)                       92.7           76.4           126.6
+residue at 0.02 V and 0.36 V (mV)       109.1, 78.0    90.6, 61.3     145.1, 108.8
+V_S&R at 0.02 V (V, of VDD)             0.630, 0.525   0.581, 0.538   0.659, 0.499
+V_S&R at 0.36 V (V, of VDD)             0.926, 0.772   0.873, 0.808   0.954, 0.723
+residue time constant (ns)              1.18           1.62           1.10
+VTC bow, input-referred (mV)            6.99           4.13           6.42           5.0
+GAIN word picked                        7              1              14
+full scale at that word (mV)            326            324            322
+input-referred full scale (mV)          405            435            450
+slope at GAIN 0, 7, 15 (mV/ns)          52, 73, 102    49, 68, 94     55, 78, 108
+V_S&R at 0.19 V, GAIN 0 (V)             0.769          0.740          0.775
+V_S&R at 0.19 V, GAIN 7 (V)             0.802          0.774          0.810
+V_S&R at 0.19 V, GAIN 15 (V)            0.833          0.807          0.839
+memory shift at 0.02 V, 0.36 V (mV)     9.42, 0.44     3.38, 1.72     13.03, -0.19   1.0
+I_ramp at GAIN 0 and 15 (uA)            40.1, 90.0     39.6, 89.0     40.8, 91.6
+largest gain step (%)                   8.33           8.33           8.33           10
+I_ramp(15) / I_ramp(0)                  2.25           2.24           2.25
+node capacitance at GAIN 7 (fF)         856            904            817
+======================================  =============  =============  =============  ======
+
+The gain steps are one unit in 12 to 27, so the largest is at the bottom of the range. The residue's
+linear part (about 31 mV across the range at tt) is a gain error, which is why the input-referred full
+scale is larger than the slope's. The mean residue is 93 mV at tt, against the plan's 50 mV to 60 mV, so V_S&R of the top input is
+0.81 VDD at ss, at the plan's top tap. At ss the top input's ramp therefore crosses the VDD - 0.18 V level
+5 ps after the gate opens. The offset trim and the comparator must take this into account.
+
+Three design targets are missed, and none is yet a specification row. Each is listed in signoff/pending with
+its figures:
+
+- miss:sample_ramp_settling_bow, the residue after the end-point line, met only at ff. The attempts ran
+  on the schematic of the first sizing (5 reference units, a 20 um follower and six switches). Ideal parts
+  substituted one at a time traced the bow to the sampling switch: with ideal currents and an ideal switch
+  the bow is 0.49, 0.58 and 0.59 mV at tt, ss and ff, and with the transmission gates 3.8, 2.5 and 0.8 mV.
+  Tried: six and twelve switches, NMOS to PMOS ratios from 1:1 to 1:4, the boost at 0, 6, 24 and 48 units,
+  the boost ending at a quarter and at half the window, and the boost starting 1 ns before the window.
+  Twelve switches at 1:3 were kept. The other changes moved the bow by less than a millivolt either way,
+  and the boost as specified raises the mean residue by about 50 mV (120 mV against 69 mV at tt) without
+  lowering the bow.
+- miss:sample_ramp_vtc_bow, met only at ss. It holds the residue's bow (2.9 mV at tt). The slopes just
+  before the crossing agree within 1.2 % over the range (72.5 to 73.4 mV/ns at tt), so the rest comes from
+  the start of the ramp, which the bench does not separate.
+- miss:sample_ramp_memory, the shift after a far input, 3.4 mV to 13 mV. The mirror gate carries charge from
+  one conversion into the next. In the schematic of the first sizing (8.3 mV at tt), holding the gate ideal
+  dropped the shift to 2.7 mV at tt and 3.2 mV at ff. There the gate moved about 27 mV during the window, while the boost
+  leg was on, and stood 2 mV higher at the end of a high input's conversion, whose ramp reaches the rail
+  sooner and leaves the outputs in triode longer. The 2.2 pF decoupler with about 5 pF of mirror gate
+  recovers through the 10 uA diode in about 40 ns. Tried on that schematic: the decoupler at three and five
+  times (5.2 and 3.2 mV at tt), no boost (5.6 mV), and mirror devices of 2 um by 2 um and 1 um by 2 um (7.7
+  and 5.8 mV). In the layout, the VDD shield of the gate tracks removed 82 fF of direct coupling from RAMP.
+
+Checks
+~~~~~~
+
+tests/test_ramps.py runs the measurement code on synthetic waveforms: a ramp that never crosses, a node that
+is still moving away from its settled value when the gate opens, a residue that does not decay, unequal
+deviations and shifts in both orders, a word that is not the nearest to 320 mV, and garbled, short and
+missing files, each of which must fail. tests/test_ramp_hand.py compares the tt figures of the extracted
+runs above (tests/cases/sample_ramp_tt.txt) with hand estimates:
+
+- The slope at GAIN 7 (73.4 mV/ns) is I_ramp over the node capacitance from the gain bench (63.4 uA over
+  856 fF, 74.1 mV/ns), held within 0.85 to 1.18.
+- The residue's time constant (1.18 ns) is C / gm, with gm from one unit of current (3.34 uA) over the 4.49 mV
+  that it moves the settled node, 0.744 mS, so 1.15 ns, held within 0.7 to 1.4.
+- The capacitor's four units (400.8 fF from their area and edge) are 0.47 of the node.
+
+The planted fault ramp_mirror_half_width (tests/faults/ramp_mirror_half_width.patch) gives the ramp mirror six
+reference units instead of three, so every output unit carries half its current and the ratio halves at every
+word, as it would with every output device at half width. tests/test_sample_ramp.py applies it to a copy and
+checks the netlist. Only the linearity bench's full-scale row can catch it, so its fault entry waits for that
+bench (missing:fault:ramp_mirror_half_width).

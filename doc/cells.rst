@@ -189,6 +189,14 @@ in one n-well, and an NMOS array a substrate-tie ring.
 The channel length must be at least 0.5 um, because the gate contact's Metal1 lies between the source and
 drain strips of the first finger.
 
+A PMOS array taller than the latch-up rule allows (a device more than 18 um from the ring) gets a band of
+ties between two pairs of rows, joined to the ring in Metal1. With ``shield`` set, a track on the body net
+runs beside every gate track in every bundle, tied to the ring at both ends, and a body strap runs beside the
+gate strap. The ramp mirror of sample_ramp uses it, because there the outputs swing by 0.5 V every
+conversion and the gate is a high-impedance node. The shield took the extracted coupling from RAMP to the
+mirror gate from 82.2 fF to 5.4 fF. Most of what is left lies between the drain strips and the gate poly
+inside each device, where no track can reach.
+
 Beside every GDS, the generator writes its record of the matched arrays in it (build/gds/CELL.matched.json):
 each matched cell with its kind, the tie kind of its ring and the Activ span and role of every device in
 every row, and each placed instance. A block that places a mirror will list it there in the same way, so
@@ -232,11 +240,10 @@ cell may hold no device.
 mirror_array
 ------------
 
-The ramp mirror of the converter is the registered case: a PMOS reference of 5 units, diode-connected at
-REF, a fixed output of 7 units and the binary trim outputs of 1, 2, 4 and 8 units. With IREF at 10 uA a
-unit carries 2 uA, so the 22 output units give 44 uA before the trim switches. The plan asks for N0 = 10
-fixed units with the tt need near 16, and the sample-and-ramp stage will set its own counts with this
-generator.
+The registered mirror_array is the generator's reference case: a PMOS reference of 5 units, diode-connected
+at REF, a fixed output of 7 units and binary outputs of 1, 2, 4 and 8 units. Its figures below set the
+device size of the converter's ramp mirror, ramp_mirror, which is a size of the same generator with its
+own counts (see sample_ramp in the block notes).
 
 =====  =========  ==========================================
 port   direction  layer
@@ -289,6 +296,53 @@ figure of 0.92 %, against 0.66 % for the 7-unit output.
 A test (tests/test_matched_hand_calc.py) holds every output of the schematic mirror at 0.7 V and tt within
 5 % of its unit-count ratio. A swap of the 7- and 8-unit outputs would be 12.5 % off and a swap of the 1-
 and 2-unit outputs 50 %, so both fail it.
+
+source_follower
+---------------
+
+A PMOS source follower whose body is its source, in an n-well of its own. The n-well ties run along the
+bottom of the device and are joined to every source strip in Metal1, so the well is on net S. The drains
+are joined by a Metal2 bar across the middle and the gates by a poly bar above the device. A finger taller
+than 18 um also gets a column of ties at its left, for the latch-up rule.
+
+=====  =========  =========================================
+port   direction  layer
+=====  =========  =========================================
+D      inout      Metal2 bar across the drains
+G      input      Metal1 over the poly bar
+S      inout      Metal1 bar over the ties (source and well)
+=====  =========  =========================================
+
+=============  ========  ==============
+parameter      default   range
+=============  ========  ==============
+width          40 um     0.3 to 40 um
+length         0.5 um    0.13 to 2 um
+fingers        8         1 to 16
+=============  ========  ==============
+
+A finger narrower than 0.3 um is refused, because the kit's PCell draws it without contacts, which fails
+drc and lvs. The default is the follower of sample_ramp, 54.6 um2. It was drawn and passed drc, lvs, pex
+and lef at 1 um in 1 finger, 1.2 um in 4 at 0.13 um, 38 um in 2 at 0.13 um, 40 um in 16 at 2 um and
+40 um in 1 at 0.5 um.
+
+Switch sizes of sample_ramp
+---------------------------
+
+Three more transmission_gate sizes, all at the 0.13 um channel, serve sample_ramp.
+
+=============  ================  ================  =================================================
+cell           NMOS              PMOS              use
+=============  ================  ================  =================================================
+sample_switch  2.4 um in 6       7.2 um in 6       sampling switch, twelve in parallel
+trim_switch    1.0 um in 2       4.0 um in 2       one for each trim output of the ramp mirror
+boost_switch   4.0 um in 4       8.0 um in 4       the boost leg into the follower
+=============  ================  ================  =================================================
+
+Each passes drc, lvs, pex and lef on its own. The PMOS is three times the NMOS in the sampling switch,
+because the node sits between 0.55 V and 1.2 V during sampling, where the PMOS carries most of the
+current, and a flatter on-resistance over that range gave the smallest settling bow in the schematic
+sweep of the block notes.
 
 diff_pair
 ---------

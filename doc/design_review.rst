@@ -55,8 +55,10 @@ Findings
      - A switched mirror leg of about 3 I_ramp adds current to the follower
        during the sampling pulse only. The residue must vary by less than
        0.1 LSB across the input range in the tt and ff windows.
-     - Settling bench with the node starting at VDD, at tt, ss and ff. Not
-       built yet (``missing:bench:settling``).
+     - The settling bench is built and runs on the extracted sample_ramp:
+       2.94, 3.02 and 0.90 mV after the end-point line at tt, ss and ff, so
+       only ff meets the target. Listed as
+       ``miss:sample_ramp_settling_bow`` (block notes, sample_ramp).
    * - 3
      - The sampling step kicks the ramp mirror gate.
      - high
@@ -68,8 +70,10 @@ Findings
      - The mirror gate is decoupled to VDD by at least 2 pF of cap_cmim, or by
        a MOS capacitor of equal value. The bow of the voltage-to-time
        converter alone must stay at or below 0.5 LSB at each corner.
-     - VTC linearity bench at tt, ss and ff. Not built yet
-       (``missing:bench:vtc_linearity``).
+     - The VTC linearity bench is built: 6.99, 4.13 and 6.42 mV
+       input-referred at tt, ss and ff, so only ss meets 0.5 LSB. Listed as
+       ``miss:sample_ramp_vtc_bow``. The gate is decoupled by 2.2 pF and its
+       tracks in the mirror are shielded (finding S4).
    * - 4
      - Calibration has no answer when the gain target is out of range.
      - high
@@ -84,9 +88,10 @@ Findings
        Terminal-based INL removes the gain error, so INL cannot catch the
        half-width ramp mirror fault. The fault entry therefore names the
        full-scale row (spec:full_scale), not inl.
-     - The ramp_mirror_half_width fault entry, and calibration unit tests
-       with a target just out of range. Not built yet
-       (``missing:fault:ramp_mirror_half_width``,
+     - The ramp_mirror_half_width patch is written and tested on a copy
+       (tests/faults/ramp_mirror_half_width.patch). Its fault entry and the
+       calibration unit tests wait for the linearity bench and the
+       calibration (``missing:fault:ramp_mirror_half_width``,
        ``missing:code:calibration``). The full-scale row is pending as
        ``pulse_adc:spec:full_scale``.
    * - 5
@@ -223,9 +228,11 @@ found two further cases. Neither is covered by a test yet.
        extracted bank, and the rows back_to_back_words, precharge_margin,
        precharge_restore_margin and capture_settle_margin hold it in CI. The
        latch_bank block notes give the run and its figures. The
-       whole-converter check is not built yet (``missing:bench:transitions``),
-       and the mirror gate's memory waits for the sample_ramp memory row, so
-       the case stays listed as ``miss:review2_back_to_back_conversions``.
+       whole-converter check is not built yet (``missing:bench:transitions``).
+       The sample_ramp memory bench is built and shows the slow mirror gate:
+       a shift of 3.4 mV to 13 mV after a far input, against 1 mV
+       (``miss:sample_ramp_memory``), so no memory row holds it yet and the
+       case stays listed as ``miss:review2_back_to_back_conversions``.
    * - R2
      - codes_reached counts codes that lie outside the 0.02 V to 0.36 V input
        range. Full scale may be up to 355 mV and the offset steps are 16 mV,
@@ -265,9 +272,10 @@ the review's own.
        remaining residue, 50 mV to 60 mV and nearly the same for every
        input, enters the Vref budget, and the taps move to about 0.61 to
        0.81 of VDD.
-     - Not built yet: the sample_ramp settling bench and the trim sweep
-       (``missing:cell:sample_ramp``, ``missing:bench:settling``,
-       ``missing:bench:trim_sweep``).
+     - The settling bench reports the mean residue: 92.7, 76.4 and
+       126.6 mV at tt, ss and ff, above the 50 mV to 60 mV assumed here,
+       which puts V_S&R of the top input at 0.81 VDD at ss (finding S2). The
+       trim sweep is not built yet (``missing:bench:trim_sweep``).
    * - 14
      - A back-to-back bisection at every transition takes 24 to 54 minutes
        of CI on 2 cores, beside 46 minutes of other steps.
@@ -277,8 +285,9 @@ the review's own.
        hold the effect in CI.
      - The latch bank part is built: latch_words and its four rows (see
        R1) run on the extracted bank at every corner in CI. The transitions
-       bench and the sample_ramp memory row are not built yet
-       (``missing:bench:transitions``, ``missing:cell:sample_ramp``).
+       bench is not built yet (``missing:bench:transitions``), and the
+       sample_ramp memory bench misses its target, so it has no row yet
+       (``miss:sample_ramp_memory``).
    * - 15
      - The settling target cannot be met as written. With ideal parts the
        residue at 0.02 V and 0.36 V differs by 0.28 LSB to 0.35 LSB over the
@@ -286,7 +295,8 @@ the review's own.
        0.03 LSB. The linear part is a gain error that trim removes.
      - The target is the residue after the end-point line, at most 0.1 LSB
        at tt, ss and ff, with the mean residue reported for the Vref budget.
-     - Not built yet (``missing:bench:settling``).
+     - The settling bench reports both. The target is met at ff only
+       (``miss:sample_ramp_settling_bow``, finding S1).
    * - 16
      - The pulse-window target fails on latch 0 by design. W_in + W_ref0 -
        2 delta comes to 1.0 T_tap, outside 1.4 to 1.6 T_tap, and widening
@@ -307,3 +317,56 @@ the review's own.
        of latch 15's window.
      - Not built yet (``missing:bench:linearity``,
        ``missing:cell:comparator``).
+
+Findings of the sample-and-ramp build
+-------------------------------------
+
+The extracted sample_ramp block and its four benches, with schematic runs in
+which parts were made ideal one at a time, showed five more cases. The figures
+are in the sample_ramp block notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The settling bow comes from the sampling switch, not from the
+       follower. With ideal currents the residue after the end-point line
+       is 0.49 to 0.59 mV with an ideal switch and 0.8 to 3.8 mV with six
+       transmission gates, because their on-resistance and channel charge
+       change with the node voltage.
+     - Twelve transmission gates with three times as much PMOS as NMOS.
+       The target is still met at ff only.
+     - settling bench, ``miss:sample_ramp_settling_bow``.
+   * - S2
+     - The boost leg at about 3 I_ramp from the shared mirror gate raises
+       the mean residue from 69 mV to 120 mV at tt (first sizing) and does
+       not lower its bow. The mirror gate also stood about 27 mV low while
+       it was on.
+     - The boost is built as the plan asks and its timing is an input, so
+       the timing generator can end it sooner. A boost leg on a gate of its
+       own is the next step to try.
+     - settling and memory benches.
+   * - S3
+     - The extracted ramp node is about 860 fF, not 400 fF, so 2 uA units
+       gave at most 275 mV of full scale at tt and 198 mV at ff.
+     - 3.3 uA units (3 reference units on the 10 uA IREF) and 12 fixed
+       units, with the follower widened to 40 um. The word nearest 320 mV is
+       now 7, 1 and 14 at tt, ss and ff.
+     - vtc_linearity and gain_range benches.
+   * - S4
+     - The mirror's Metal2 track bundles put RAMP next to the gate track:
+       82.2 fF from RAMP to IREF in the extracted block.
+     - A VDD track beside every gate track of the ramp mirror (shield
+       option of the matched-array generator): 5.4 fF.
+     - Extraction of sample_ramp; the memory bench.
+   * - S5
+     - The mirror gate recovers in about 40 ns, so the crossing time
+       depends on the previous input by 3.4 mV to 13 mV.
+     - Not fixed. A larger decoupler helps slowly (3.2 mV at tt with five
+       times the capacitance, in the schematic of the first sizing).
+     - ``miss:sample_ramp_memory``.
