@@ -107,14 +107,15 @@ def test_settling_of_a_straight_residue(tmp_path):
 
 
 def test_settling_refuses_a_residue_that_does_not_decay(tmp_path):
-    paths = settling_files(tmp_path, [0.05] * len(INPUTS), tau=-1e-9)
-    with pytest.raises(ValueError, match="still moving away|does not decay"):
+    paths = settling_files(tmp_path, [0.05] * len(INPUTS), tau=math.inf)
+    with pytest.raises(ValueError, match="does not decay"):
         settle(tmp_path, paths)
 
 
-def test_settling_refuses_a_missing_step_file(tmp_path):
+@pytest.mark.parametrize("name", [ramps.HELD_FILE, ramps.STEP_FILE])
+def test_settling_refuses_a_missing_settled_file(tmp_path, name):
     paths = settling_files(tmp_path, [0.05] * len(INPUTS))
-    (tmp_path / ramps.STEP_FILE).unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(ValueError, match="cannot read"):
         settle(tmp_path, paths)
 
@@ -151,13 +152,6 @@ def test_settling_refuses_an_input_without_a_settled_value(tmp_path):
     paths = settling_files(tmp_path, [0.05] * len(INPUTS))
     held_file(tmp_path, INPUTS[:-1])
     with pytest.raises(ValueError, match="no settled value"):
-        settle(tmp_path, paths)
-
-
-def test_settling_refuses_a_missing_settled_file(tmp_path):
-    paths = settling_files(tmp_path, [0.05] * len(INPUTS))
-    (tmp_path / ramps.HELD_FILE).unlink()
-    with pytest.raises(ValueError, match="cannot read"):
         settle(tmp_path, paths)
 
 
