@@ -17,6 +17,7 @@ MEMORY_FILE = "ramp_memory.txt"
 GAIN_FILE = "gain_range.txt"
 WORDS = range(16)
 SLOPE_GAINS = (0, 7, 15)
+SCALE_GAIN = 7                  # the slope run whose slope, scaled by current, gives every word's full scale
 TAIL = 50e-12                   # s before the gate opens over which the node's direction is read
 CONSTANT = 1e-6                 # V, spread allowed in a source that must be constant over a run
 SLOPE_SPAN = 0.3e-9             # s before the crossing over which the ramp slope is read, at most
@@ -32,7 +33,7 @@ def label(signal):
 def constant(values, signal, path):
     spread = float(np.max(values) - np.min(values))
     if spread > CONSTANT:
-        raise ValueError(f"{label(signal)} in {path} moves by {spread * 1e3:.3f} mV; it must be constant over a run")
+        raise ValueError(f"{label(signal)} in {path} moves by {spread * 1e3:.3f} mV over the run, which it must not")
     return float(np.mean(values))
 
 
@@ -97,7 +98,7 @@ def largest(deviations):
 # SETTLING
 def held_values(path):
     """Settled node of each input, from a DC sweep of VIN with the gate closed and the boost off."""
-    sweep, signals = read(path, ("vin", "settled"), label, scale="v-sweep")
+    _, signals = read(path, ("vin", "settled"), label, scale="v-sweep")
     return dict(zip(np.round(signals["vin"], 6).tolist(), signals["settled"].tolist()))
 
 
@@ -189,7 +190,7 @@ def ramp_run(path, vdd):
 
 def currents(path):
     """Ramp current of every GAIN word from a DC sweep of the word, in A, indexed by word."""
-    sweep, signals = read(path, ("word", "current"), label, scale="v-sweep")
+    _, signals = read(path, ("word", "current"), label, scale="v-sweep")
     words = np.round(signals["word"]).astype(int)
     if np.any(np.abs(signals["word"] - words) > 1e-3) or sorted(words.tolist()) != list(WORDS):
         raise ValueError(f"{path} must hold every GAIN word from 0 to 15 once, not {signals['word'].tolist()}")
@@ -230,7 +231,7 @@ def vtc(paths, slope_paths, gain_path, vdd):
     # the word must be the one nearest the full scale
     current = currents(gain_path)
     tap = runs[0]["tap"]
-    chosen, scales = nearest_word(current, slopes[7]["slope"], 7, tap)
+    chosen, scales = nearest_word(current, slopes[SCALE_GAIN]["slope"], SCALE_GAIN, tap)
     if chosen != word:
         raise ValueError(f"the input runs were taken at GAIN {word}, but GAIN {chosen} is nearest the full scale")
 

@@ -290,6 +290,21 @@ def test_vtc_refuses_a_missing_slope_run(tmp_path):
         ramps.vtc(*paths(folder), VDD)
 
 
+def test_vtc_refuses_a_crossing_that_comes_later_for_a_higher_input(tmp_path):
+    folder, best = vtc_folder(tmp_path)
+    for vin in INPUTS:
+        ramp_run(folder / f"vtc_{vin}.txt", vin, best, slope=SLOPE * (10 + best) / 17, sampled=0.9 - vin)
+    with pytest.raises(ValueError, match="does not come earlier"):
+        ramps.vtc(*paths(folder), VDD)
+
+
+def test_vtc_refuses_two_runs_at_one_input(tmp_path):
+    folder, best = vtc_folder(tmp_path)
+    ramp_run(folder / "vtc_0.0625.txt", 0.02, best, slope=SLOPE * (10 + best) / 17)
+    with pytest.raises(ValueError, match="same input"):
+        ramps.vtc(*paths(folder), VDD)
+
+
 def test_vtc_refuses_runs_at_two_words(tmp_path):
     folder, best = vtc_folder(tmp_path)
     ramp_run(folder / "vtc_0.19.txt", 0.19, (best + 1) % 16)
