@@ -82,8 +82,12 @@ foreach gain 0 15 7
   wrdata vtc_slope_{$gain}.txt vin word time_window ramp level tap
 end
 * slope over the last 0.3 ns before the crossing, as gibladder.ramps reads it
+* The crossing is sought after the gate opens, because the node can dip below the level and come back while
+* the gate closes onto the follower.
 let level_value = v(level)[0]
-meas tran slope_cross when v(ramp)=$&level_value rise=1
+let half_supply = v(vdd)[0] / 2
+meas tran gate_open when v(s_pulse)=$&half_supply fall=1
+meas tran slope_cross when v(ramp)=$&level_value rise=1 td=$&gate_open
 let before = slope_cross - 0.3e-9
 meas tran slope_start find v(ramp) at=$&before
 let slope = (level_value - slope_start) / 0.3e-9
