@@ -424,9 +424,10 @@ mirror's headroom, stands in for Vref. The sampling window is 2.0, 3.1 and 1.3 n
   compares each end of the range after the far input with the same input after itself, input-referred by the
   slope at the crossing.
 
-gibladder.ramps reads the waveforms. The gain and VTC figures are from commit 23cc71d, and the settling and
-memory figures from f46d30b, which only moved the two benches' GAIN words to those that vtc_linearity picks.
-The layout is the same in both.
+gibladder.ramps reads the waveforms. The gain figures are from commit 23cc71d, the settling and memory
+figures from f46d30b, which only moved the two benches' GAIN words to those that vtc_linearity picks, and
+the VTC figures from be88560, which only made its deck seek the crossing after the gate opens (the figures
+are the same as at 23cc71d). The layout is the same in all three.
 
 ======================================  =============  =============  =============  ======
 figure                                  tt             ss             ff             target
@@ -481,6 +482,13 @@ its figures:
   recovers through the 10 uA diode in about 40 ns. Tried on that schematic: the decoupler at three and five
   times (5.2 and 3.2 mV at tt), no boost (5.6 mV), and mirror devices of 2 um by 2 um and 1 um by 2 um (7.7
   and 5.8 mV). In the layout, the VDD shield of the gate tracks removed 82 fF of direct coupling from RAMP.
+  On the schematic of the final sizing, a boost leg on a gate of its own (an NMOS mirror from three units of
+  the ramp mirror feeding the boost leg's own diode) gave 7.7 mV at tt and 11.2 mV at ff against 9.4 and
+  13.8 mV, with the settling bow at 2.7 mV against 3.3 mV and the VTC bow at 4.9 mV against 5.9 mV at tt.
+  A clamp that kept RAMP from reaching the rail made it worse (19.5 mV at tt), so the triode end of the ramp
+  is not the cause. What is left is the kick of the sampling step itself: RAMP falls from near VDD to V_S&R
+  at every window, by more for a low input, through the gate-drain capacitance of 30 output units, and
+  with a 40 ns recovery about three quarters of a kick is still on the gate one period later.
 
 Checks
 ~~~~~~

@@ -349,7 +349,9 @@ are in the sample_ramp block notes.
        it was on.
      - The boost is built as the plan asks and its timing is an input, so
        the timing generator can end it sooner. A boost leg on a gate of its
-       own is the next step to try.
+       own was tried in the schematic: it lowered the memory shift by about
+       a fifth and the settling bow from 3.3 to 2.7 mV at tt, and was not
+       built.
      - settling and memory benches.
    * - S3
      - The extracted ramp node is about 860 fF, not 400 fF, so 2 uA units
@@ -368,5 +370,8 @@ are in the sample_ramp block notes.
      - The mirror gate recovers in about 40 ns, so the crossing time
        depends on the previous input by 3.4 mV to 13 mV.
      - Not fixed. A larger decoupler helps slowly (3.2 mV at tt with five
-       times the capacitance, in the schematic of the first sizing).
+       times the capacitance, in the schematic of the first sizing). The
+       kick is the sampling step of RAMP through the output devices'
+       gate-drain capacitance, and about three quarters of it is still on
+       the gate one period later.
      - ``miss:sample_ramp_memory``.
