@@ -382,7 +382,13 @@ plan's 0.48 V to 0.50 V at the tt need. The largest gain step is one unit in 12,
 The sampling switch was sized by a schematic sweep with ideal currents: its on-resistance and channel
 charge change with the node voltage and are the largest source of the settling bow (see Figures). With
 three times as much PMOS as NMOS, twelve gates in parallel cut the tt bow from 3.8 mV to 1.0 mV against
-six, though not at ss and ff (2.5 mV to 2.6 mV, and 0.8 mV to 1.2 mV).
+six, though not at ss and ff (2.5 mV to 2.6 mV, and 0.8 mV to 1.2 mV). Over 0.5 V to 0.95 V the twelve
+gates together are at most 161, 365 and 71 ohm at tt, ss and ff (schematic DC sweep, 10 mV across them),
+against the 12.5 kOhm of the 1 um and 2 um gate at ss.
+
+On the extracted block at tt with GAIN 7 (settling at f46d30b), the settled node sits 0.488 V to 0.501 V above
+the input over the
+range (the follower's V_SG and the switches' drop at the ramp current), inside the plan's 0.48 V to 0.50 V.
 
 Layout
 ~~~~~~
@@ -452,6 +458,29 @@ largest gain step (%)                   8.33           8.33           8.33      
 I_ramp(15) / I_ramp(0)                  2.25           2.24           2.25
 node capacitance at GAIN 7 (fF)         856            904            817
 ======================================  =============  =============  =============  ======
+
+The ramp current of every word, from gain_range at 23cc71d:
+
+====  ===============  ===============  ===============
+GAIN  I_ramp tt (uA)   I_ramp ss (uA)   I_ramp ff (uA)
+====  ===============  ===============  ===============
+0     40.08            39.64            40.77
+1     43.42            42.94            44.17
+2     46.76            46.24            47.56
+3     50.10            49.54            50.96
+4     53.42            52.81            54.34
+5     56.76            56.12            57.74
+6     60.09            59.41            61.13
+7     63.43            62.71            64.53
+8     66.70            65.92            67.87
+9     70.04            69.22            71.27
+10    73.37            72.51            74.66
+11    76.71            75.81            78.06
+12    80.03            79.09            81.44
+13    83.37            82.39            84.84
+14    86.71            85.69            88.23
+15    90.05            88.99            91.63
+====  ===============  ===============  ===============
 
 The gain steps are one unit in 12 to 27, so the largest is at the bottom of the range. The residue's
 linear part (about 31 mV across the range at tt) is a gain error, which is why the input-referred full
