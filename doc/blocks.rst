@@ -386,9 +386,9 @@ six, though not at ss and ff (2.5 mV to 2.6 mV, and 0.8 mV to 1.2 mV). Over 0.5 
 gates together are at most 161, 365 and 71 ohm at tt, ss and ff (schematic DC sweep, 10 mV across them),
 against the 12.5 kOhm of the 1 um and 2 um gate at ss.
 
-On the extracted block at tt with GAIN 7 (settling at f46d30b), the settled node sits 0.488 V to 0.501 V above
-the input over the
-range (the follower's V_SG and the switches' drop at the ramp current), inside the plan's 0.48 V to 0.50 V.
+On the extracted block at tt with GAIN 7 (settling at f46d30b), the settled node sits 0.488 V to 0.501 V
+above the input over the range (the follower's V_SG and the switches' drop at the ramp current), inside the
+plan's 0.48 V to 0.50 V.
 
 Layout
 ~~~~~~
