@@ -1,10 +1,12 @@
 import re
+from dataclasses import dataclass
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from gibladder.cell import Composite
 from gibladder.library import REGISTRY
 from gibladder.primitives.cmim_array import CmimArray
 from gibladder.primitives.diff_pair import DiffPair
@@ -52,3 +54,25 @@ def test_unknown_cell(root):
     assert run.returncode != 0
     assert "nocell" in run.stderr
     assert run.stdout == ""
+
+
+# COMPOSITE NETLISTS
+@dataclass(frozen=True)
+class Pair(Composite):
+    name: str = "pair"
+    ports = ("IN", "MID", "OUT", "VDD", "VSS")
+    left: tuple = ("IN", "MID")
+
+    def netlist(self):
+        return [("X1", "inverter_tap", self.left), ("X2", "mirror_array", ("MID", "OUT", "OUT", "OUT", "OUT", "OUT"))]
+
+
+def test_composite_joins_the_supplies_left_over():
+    lines = Pair().spice().splitlines()
+    assert "X1 IN MID VDD VSS inverter_tap" in lines
+    assert "X2 MID OUT OUT OUT OUT OUT VDD mirror_array" in lines
+
+
+def test_composite_refuses_a_signal_left_over():
+    with pytest.raises(ValueError, match="X1 of inverter_tap leaves ports OUT, VDD, VSS unconnected"):
+        Pair(left=("IN",)).spice()
