@@ -123,10 +123,14 @@ def pulse(time, values, threshold, clock_edge, signal):
     return starts[0], ends[0]
 
 
-def waveforms(time, signals, names, vdd, label=label):
-    """Time in ps and the named waveforms as arrays of the same length; vdd must be a positive number."""
+def check_supply(vdd):
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"vdd must be a positive number of volts, not {vdd!r}")
+
+
+def waveforms(time, signals, names, vdd, label=label):
+    """Time in ps and the named waveforms as arrays of the same length; vdd must be a positive number."""
+    check_supply(vdd)
     time_ps = np.asarray(time, dtype=float) * 1e12
     waves = {}
     for name in names:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .latches import run_folder, supply
-from .pulses import Parser, crossings, read
+from .pulses import Parser, check_supply, crossings, read
 
 SETTLING_FILES = "settling_[0-9]*.txt"
 HELD_FILE = "settling_held.txt"
@@ -35,11 +35,6 @@ def constant(values, signal, path):
     if spread > CONSTANT:
         raise ValueError(f"{label(signal)} in {path} moves by {spread * 1e3:.3f} mV over the run, which it must not")
     return float(np.mean(values))
-
-
-def check_supply(vdd):
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise ValueError(f"vdd must be a positive number of volts, not {vdd!r}")
 
 
 def openings(time, gate, vdd, path):
@@ -102,17 +97,15 @@ def held_values(path):
     return dict(zip(np.round(signals["vin"], 6).tolist(), signals["settled"].tolist()))
 
 
-def decay(path, vdd, settled):
+def decay(run, vdd, settled):
     """Time constant of the residue over the last quarter of the window, after the boost has ended."""
-    time, signals = read(path, ("time_window", "ramp"), label)
-    starts = crossings(time, signals["time_window"], vdd / 2, rising=True)
-    opening = only_opening(time, signals["time_window"], vdd, path)
+    time, gate, ramp, opening, path = run["time"], run["gate"], run["ramp"], run["opening"], run["path"]
+    starts = crossings(time, gate, vdd / 2, rising=True)
     starts = starts[starts < opening]
     if not starts.size:
         raise ValueError(f"the window never starts before the gate opens in {path}")
     quarter = (opening - starts[-1]) / 4
-    early, late = (float(np.interp(moment, time, signals["ramp"])) - settled
-                   for moment in (opening - quarter, opening))
+    early, late = (float(np.interp(moment, time, ramp)) - settled for moment in (opening - quarter, opening))
     if not early > late > 0:
         raise ValueError(f"the residue in {path} does not decay over the last quarter of the window "
                          f"({early * 1e3:.3f} mV, then {late * 1e3:.3f} mV)")
@@ -120,7 +113,7 @@ def decay(path, vdd, settled):
 
 
 def sampled(path, vdd, held):
-    """Input, node at the gate opening and residue of one settling run."""
+    """Input, node at the gate opening, residue and waveform of one settling run."""
     time, signals = read(path, ("vin", "time_window", "ramp"), label)
     vin = constant(signals["vin"], "vin", path)
     settled = held.get(round(vin, 6))
@@ -137,7 +130,8 @@ def sampled(path, vdd, held):
         raise ValueError(f"RAMP is still moving away from its settled value of {settled:.4f} V when the gate "
                          f"opens in {path}: {moved * 1e3:+.3f} mV over the last {TAIL * 1e12:.0f} ps at a residue "
                          f"of {residue * 1e3:+.3f} mV")
-    return vin, node, residue
+    return {"vin": vin, "node": node, "residue": residue, "time": time, "gate": signals["time_window"],
+            "ramp": ramp, "opening": opening, "path": path}
 
 
 def settling(paths, held_path, step_path, vdd):
@@ -146,15 +140,16 @@ def settling(paths, held_path, step_path, vdd):
         raise ValueError("no settling runs")
     held = held_values(held_path)
     stepped = held_values(step_path)
-    runs = [sampled(path, vdd, held) for path in paths]
-    inputs, residues, deviations = endpoint_deviation([run[0] for run in runs], [run[2] for run in runs])
-    nodes = {run[0]: run[1] for run in runs}
-    low, high = nodes[inputs[0]], nodes[inputs[-1]]
+    runs = {run["vin"]: run for run in (sampled(path, vdd, held) for path in paths)}
+    if len(runs) < len(paths):
+        raise ValueError("two runs have the same input")
+    inputs, residues, deviations = endpoint_deviation(list(runs), [run["residue"] for run in runs.values()])
+    low, high = runs[inputs[0]]["node"], runs[inputs[-1]]["node"]
     middle = inputs[len(inputs) // 2]
     key = round(float(middle), 6)
     if key not in stepped:
         raise ValueError(f"{step_path} has no settled value at the middle input, {middle:g} V")
-    tau = decay(paths[[run[0] for run in runs].index(middle)], vdd, held[key])
+    tau = decay(runs[middle], vdd, held[key])
     return {
         "residue_bow_mv": abs(largest(deviations)) * 1e3,
         "residue_mean_mv": float(np.mean(residues)) * 1e3,

@@ -155,6 +155,14 @@ def test_settling_refuses_an_input_without_a_settled_value(tmp_path):
         settle(tmp_path, paths)
 
 
+def test_settling_refuses_two_runs_at_one_input(tmp_path):
+    paths = settling_files(tmp_path, [0.05] * len(INPUTS))
+    twin = tmp_path / "settling_0.0200.txt"
+    twin.write_text(paths[0].read_text())
+    with pytest.raises(ValueError, match="same input"):
+        settle(tmp_path, paths + [twin])
+
+
 def test_settling_needs_three_inputs(tmp_path):
     with pytest.raises(ValueError, match="at least three"):
         settle(tmp_path, settling_files(tmp_path, [0.05, 0.05]))
