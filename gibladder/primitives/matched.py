@@ -294,11 +294,7 @@ class MatchedArray(Cell):
         for net, x in zip(plan.straps, plan.strap_x):
             for level in levels[net]:
                 via2(top, x, level)
-            # Shield straps get no pin, because a block takes the body port's first pin box to be the ring's.
-            if self.shield and net == self.body_net:
-                box(top, kit.METAL3, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
-            else:
-                pin(top, "Metal3", net, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
+            pin(top, "Metal3", net, x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
 
         # tie bands, joined to the ring in Metal1 and for ptap in pSD, their Activ kept apart from the ring's
         for centre in plan.band_y:
