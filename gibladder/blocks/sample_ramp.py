@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Composite, count, lookup, register
-from ..layout import DBU, box, pin, place, region
+from ..layout import DBU, bounds, box, pin, place, region
 from ..lef import pins as pin_boxes
 from ..primitives.mirror_array import MirrorArray
 from ..rows import PAD, leaf, snap, via
@@ -478,8 +478,8 @@ class Router:
 
 
 def frame(cell):
-    found = region(cell, kit.PR_BOUNDARY).bbox()
-    return (found.width() * DBU, found.height() * DBU)
+    x0, y0, x1, y1 = bounds(cell, kit.PR_BOUNDARY)
+    return (x1 - x0, y1 - y0)
 
 
 def one_box(cell):
