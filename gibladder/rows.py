@@ -47,6 +47,17 @@ def via(layout, lower, upper):
     return found
 
 
+def stack(top, x, y, metals, patch):
+    """Vias from the first metal to the last at (x, y); a metal passed through gets a patch of the given half
+    width and half height, for its area rule."""
+    layout = top.layout()
+    for lower, upper in zip(metals, metals[1:]):
+        place(top, via(layout, lower, upper), snap(x), snap(y))
+    for metal in metals[1:-1]:
+        box(top, kit.PIN_LAYERS[metal][0], snap(x) - patch[0], snap(y) - patch[1], snap(x) + patch[0],
+            snap(y) + patch[1])
+
+
 def overlap(first, second, space):
     return (first[0] < second[2] + space and second[0] < first[2] + space and
             first[1] < second[3] + space and second[1] < first[3] + space)

@@ -7,7 +7,7 @@ from ..cell import Composite, count, lookup, register
 from ..layout import DBU, box, new_layout, pin, place, region, to_dbu
 from ..lef import pins as pin_boxes
 from ..primitives.stack import PTAP, RAIL, ROW
-from ..rows import PAD, Row, leaf, snap, transformed, via
+from ..rows import PAD, Row, leaf, snap, stack, transformed, via
 from .reference_time_generator import ReferenceTimeGenerator
 
 # METAL4 LINES OF THE LATCH ROW, um; each latch takes its IN, OUT and PRE_B on these tracks
@@ -220,12 +220,7 @@ class LatchBank(Composite):
 
     @staticmethod
     def stack(top, x, y, metals):
-        """Vias from the first metal to the last; a metal passed through gets a patch of the area rule."""
-        layout = top.layout()
-        for lower, upper in zip(metals, metals[1:]):
-            place(top, via(layout, lower, upper), snap(x), snap(y))
-        for metal in metals[1:-1]:
-            box(top, kit.PIN_LAYERS[metal][0], snap(x) - PATCH, snap(y) - LINE, snap(x) + PATCH, snap(y) + LINE)
+        stack(top, x, y, metals, (PATCH, LINE))
 
 
 def centres(cell):

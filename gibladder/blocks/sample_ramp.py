@@ -5,7 +5,7 @@ from ..cell import Composite, count, lookup, register
 from ..layout import DBU, bounds, box, pin, place, region
 from ..lef import pins as pin_boxes
 from ..primitives.mirror_array import MirrorArray
-from ..rows import PAD, leaf, snap, via
+from ..rows import PAD, leaf, snap, stack
 
 GAIN_BITS = 4
 
@@ -218,12 +218,7 @@ class Router:
 
     # PRIMITIVES
     def stack(self, x, y, metals):
-        """Vias from the first metal to the last; a metal passed through gets a patch of its area rule."""
-        for lower, upper in zip(metals, metals[1:]):
-            place(self.top, via(self.layout, lower, upper), snap(x), snap(y))
-        for metal in metals[1:-1]:
-            box(self.top, kit.PIN_LAYERS[metal][0], snap(x) - PAD[0], snap(y) - PATCH, snap(x) + PAD[0],
-                snap(y) + PATCH)
+        stack(self.top, x, y, metals, (PAD[0], PATCH))
 
     def vertical(self, layer, x, y0, y1, half=LINE):
         low, high = sorted((y0, y1))
