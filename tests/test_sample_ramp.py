@@ -16,22 +16,10 @@ from gibladder.primitives.diff_pair import DiffPair
 from gibladder.primitives.matched import farthest
 from gibladder.primitives.source_follower import SourceFollower
 
+from built_cell import Built
+
 LATCHUP = 20.0                  # LU.a, um
 WELL_SPACE = 1.8                # NW.b1, between n-wells on different nets
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cells()[0]
-
-
-def merged(top, spec, recursive=True):
-    index = top.layout().find_layer(*spec)
-    if index is None:
-        return db.Region()
-    shapes = top.begin_shapes_rec(index) if recursive else top.shapes(index)
-    return db.Region(shapes).merged()
 
 
 def placements(layout, top, name):
@@ -68,8 +56,8 @@ def test_farthest_point_from_the_ties(low, high, ties, distance):
 
 @pytest.mark.parametrize("cell", ["ramp_mirror", "sample_ramp", "source_follower"])
 def test_every_pmos_is_near_a_well_tie(built, cell):
-    _, top = read(built(f"build/gds/{cell}.gds"))
-    activ, psd, nwell = (merged(top, spec) for spec in (kit.ACTIV, kit.PSD, kit.NWELL))
+    cell = Built(built(f"build/gds/{cell}.gds"))
+    activ, psd, nwell = (cell.region(spec) for spec in (kit.ACTIV, kit.PSD, kit.NWELL))
     ties = (activ & nwell) - psd
     far = ((activ & psd & nwell) - ties.sized(int(LATCHUP * 1000), 2)).merged()
     assert far.is_empty(), f"P+ Activ more than {LATCHUP} um from an n-well tie at {far.bbox()}"
@@ -77,7 +65,8 @@ def test_every_pmos_is_near_a_well_tie(built, cell):
 
 # BLOCK
 def test_every_instance_is_placed(built):
-    layout, top = read(built("build/gds/sample_ramp.gds"))
+    block = Built(built("build/gds/sample_ramp.gds"))
+    layout, top = block.layout, block.top
     wanted = Counter(cell for _, cell, _ in SampleRamp().netlist())
     found = Counter(name for name in (layout.cell(instance.cell_index).name for instance in top.each_inst())
                     if name in wanted)
@@ -85,8 +74,8 @@ def test_every_instance_is_placed(built):
 
 
 def test_pins_sit_on_the_edges(built):
-    _, top = read(built("build/gds/sample_ramp.gds"))
-    boundary = merged(top, kit.PR_BOUNDARY, recursive=False).bbox()
+    block = Built(built("build/gds/sample_ramp.gds"))
+    top, boundary = block.top, block.boundary
     found = pins(top)
     assert sorted(found) == sorted(SampleRamp.ports)
     for net, boxes in found.items():
@@ -99,18 +88,19 @@ def test_pins_sit_on_the_edges(built):
 
 @pytest.mark.parametrize("net", ["VDD", "VSS"])
 def test_supplies_are_straps_across_the_block(built, net):
-    _, top = read(built("build/gds/sample_ramp.gds"))
-    boundary = merged(top, kit.PR_BOUNDARY, recursive=False).bbox()
+    block = Built(built("build/gds/sample_ramp.gds"))
+    top, boundary = block.top, block.boundary
     (_, area), = pins(top)[net]
     assert area.width() == boundary.width()
     assert area.height() >= 1000
 
 
 def test_follower_has_a_well_of_its_own(built):
-    layout, top = read(built("build/gds/sample_ramp.gds"))
+    block = Built(built("build/gds/sample_ramp.gds"))
+    layout, top = block.layout, block.top
     (follower,) = placements(layout, top, "source_follower")
     frame = follower.bbox()
-    wells = merged(top, kit.NWELL)
+    wells = block.region(kit.NWELL)
     own = wells.interacting(db.Region(frame))
     assert own.count() == 1
     assert (own - db.Region(frame)).is_empty(), "the follower's n-well runs out of its cell"
@@ -127,7 +117,8 @@ def test_ramp_mirror_record(built):
 
 
 def test_mirror_record_follows_the_placement(built):
-    layout, top = read(built("build/gds/sample_ramp.gds"))
+    block = Built(built("build/gds/sample_ramp.gds"))
+    layout, top = block.layout, block.top
     (mirror,) = placements(layout, top, "ramp_mirror")
     record = json.loads(built("build/gds/sample_ramp.matched.json").read_text())
     (entry,) = record["instances"]
