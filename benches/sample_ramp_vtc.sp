@@ -55,7 +55,6 @@ set wr_vecnames
 option numdgt=7
 
 * CURRENT OF EVERY WORD
-op
 dc vword 0 15 1
 let word = v(word)
 let current = i(vhold)
