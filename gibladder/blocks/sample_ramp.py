@@ -398,12 +398,12 @@ class Router:
         xs = []
         for index in range(switches):
             enable = plan.at(f"XS{index}", "EN")
-            x, y = snap((enable[0] + enable[2]) / 2), snap(centre_y(enable))
+            x, y = middle(enable)
             self.stack(x, y, ("Metal1", "Metal2"))
             self.vertical(kit.METAL2, x, y, level, half=PAD[0])
             xs.append(x)
             enable = plan.at(f"XS{index}", "EN_B")
-            x_b, y_b = snap((enable[0] + enable[2]) / 2), snap(centre_y(enable))
+            x_b, y_b = middle(enable)
             self.stack(x_b, y_b, ("Metal1", "Metal2"))
             self.vertical(kit.METAL2, x_b, y_b, rail, half=PAD[0])
         self.exit("S_PULSE", "Metal2", level, xs[0])
@@ -417,7 +417,7 @@ class Router:
     def boost_enables(self, track_b, track):
         plan = self.plan
         enable = plan.at("XB", "EN_B")
-        x, y = snap((enable[0] + enable[2]) / 2), snap(centre_y(enable))
+        x, y = middle(enable)
         self.stack(x, y, ("Metal1", "Metal2"))
         side = snap(plan.mirror_edge + SIDE_LINES[1])
         self.horizontal(kit.METAL2, y, side, x)
@@ -426,7 +426,7 @@ class Router:
         self.exit("BOOST_B", "Metal3", track_b, side)
 
         enable = plan.at("XB", "EN")
-        x, y = snap((enable[0] + enable[2]) / 2), snap(centre_y(enable))
+        x, y = middle(enable)
         self.stack(x, y, ("Metal1", "Metal2"))
         self.vertical(kit.METAL2, x, y, track, half=PAD[0])
         self.stack(x, track, ("Metal2", "Metal3"))
@@ -436,10 +436,10 @@ class Router:
         """GAIN[bit] to the inverter's IN and the trim switch's EN, GB[bit] from OUT to EN_B."""
         plan = self.plan
         inverter_in = plan.at(f"XG{bit}", "IN")
-        x, y = snap((inverter_in[0] + inverter_in[2]) / 2), snap(centre_y(inverter_in))
+        x, y = middle(inverter_in)
         self.stack(x, y, ("Metal1", "Metal2"))
         enable = plan.at(f"XT{bit}", "EN")
-        x_enable, y_enable = snap((enable[0] + enable[2]) / 2), snap(centre_y(enable))
+        x_enable, y_enable = middle(enable)
         self.stack(x_enable, y_enable, ("Metal1", "Metal2"))
         self.horizontal(kit.METAL2, y_enable, x, x_enable)
         self.vertical(kit.METAL2, x, y, track, half=PAD[0])
@@ -447,10 +447,10 @@ class Router:
         self.exit(f"GAIN[{bit}]", "Metal3", track, x)
 
         output = plan.at(f"XG{bit}", "OUT")
-        x, y = snap((output[0] + output[2]) / 2), snap(centre_y(output))
+        x, y = middle(output)
         self.landing(x, y)
         enable = plan.at(f"XT{bit}", "EN_B")
-        x_enable, y_enable = snap((enable[0] + enable[2]) / 2), snap(centre_y(enable))
+        x_enable, y_enable = middle(enable)
         self.stack(x_enable, y_enable, ("Metal1", "Metal2"))
         self.vertical(kit.METAL2, x, y, y_enable, half=PAD[0])
         self.horizontal(kit.METAL2, y_enable, x, x_enable)
@@ -485,6 +485,11 @@ def one_box(cell):
 
 def centre_y(shape):
     return (shape[1] + shape[3]) / 2
+
+
+def middle(shape):
+    """The middle of a box, on the grid, where its via goes."""
+    return snap((shape[0] + shape[2]) / 2), snap(centre_y(shape))
 
 
 # The ramp mirror: 3 reference units on IREF give 3.3 uA a unit, 12 fixed units, the trim units 1, 2, 4 and 8,
