@@ -1,11 +1,10 @@
-import math
 from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Cell, count, length, register
 from ..layout import bounds, box, pcell, pin, place, poly_contact, um, via1
 from .inverter_tap import check_fingers
-from .stack import NTAP, spans
+from .stack import NTAP, area_length, spans
 
 WELL = 0.31                     # n-well past the PMOS Activ and around the ties
 TIE_GAP = 0.50                  # tie Activ to PMOS Activ, clear of the PMOS pSD and the tie's nBuLay
@@ -79,7 +78,7 @@ class SourceFollower(Cell):
         middle = (bottom + ceiling) / 2
         for x0, x1 in strips[1::2]:
             place(top, via1(layout), (x0 + x1) / 2, middle)
-            reach = math.ceil(kit.METAL1_AREA / (x1 - x0) / kit.GRID - 1e-6) * kit.GRID
+            reach = area_length(x0, x1)
             if reach > finger:
                 box(top, kit.METAL1, x0, ceiling - reach, x1, ceiling)
         pin(top, "Metal2", "D", device_left, middle - BAR / 2, right, middle + BAR / 2)

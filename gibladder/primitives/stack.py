@@ -22,6 +22,11 @@ PAD_REACH = 0.25                # pad Metal1 half height, for area
 PIN_REACH = 0.30                # height of a carried gate pin, where it takes a Via1
 
 
+def area_length(x0, x1):
+    """Length on the grid that a Metal1 strip from x0 to x1 needs for the area rule."""
+    return math.ceil(kit.METAL1_AREA / (x1 - x0) / kit.GRID - 1e-6) * kit.GRID
+
+
 @dataclass
 class Device:
     """A placed MOS PCell and the x positions of its source/drain strips and gates."""
@@ -127,7 +132,7 @@ class Stack:
         """A strip that connects to nothing, lengthened toward the VSS rail where it is too short for the Metal1
         area rule."""
         x0, x1 = device.strips[index]
-        reach = math.ceil(kit.METAL1_AREA / (x1 - x0) / kit.GRID - 1e-6) * kit.GRID
+        reach = area_length(x0, x1)
         if reach > device.width:
             box(self.top, kit.METAL1, x0, device.top - reach, x1, device.top)
 
