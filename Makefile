@@ -6,8 +6,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
 BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses latch_words latch_delta latch_ladder \
-	settling vtc_linearity ramp_memory gain_range
-MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta
+	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset
+MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset
 SOURCES := $(filter-out gibladder/layout_check.py,$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)

@@ -101,15 +101,16 @@ class Row:
         place(self.top, drawn, self.x, 0)
         boxes = pin_boxes(drawn)
         ports = lookup(name).ports
+        owned = []
         for port, net in zip(ports, nets):
             (metal, area), = boxes[port]
             shape = tuple(value * DBU for value in (area.left, area.bottom, area.right, area.top))
             shape = (shape[0] + self.x, shape[1], shape[2] + self.x, shape[3])
             self.pins.setdefault(net, []).append(Pin(instance, port, metal, shape))
+            if metal == "Metal2":
+                owned.append((net, shape))
 
         # Metal2 of the cell, named where it lies under one of its pins
-        owned = [(net, self.pins[net][-1].area) for port, net in zip(ports, nets)
-                 if self.pins[net][-1].metal == "Metal2"]
         for piece in region(drawn, kit.METAL2).each():
             area = piece.bbox()
             shape = (area.left * DBU + self.x, area.bottom * DBU, area.right * DBU + self.x, area.top * DBU)

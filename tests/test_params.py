@@ -36,6 +36,7 @@ COMPANIONS = {
     ("CmimArray", "rows", 16): {"groups": (32,)},
     ("Nand2", "nmos_length", 2.0): {"pmos_length": 2.0},
     ("Nand2", "pmos_length", 2.0): {"nmos_length": 2.0},
+    ("DevicePair", "pmos_length", 0.13): {"nmos_length": 0.5},
     ("RppdString", "taps", 64): {"stack": 63, "bottom": 63},
     ("RppdString", "stack", 1): {"taps": 2},
     ("RppdString", "bottom", 1): {"taps": 15},

@@ -27,6 +27,7 @@ LATCHUP = 18.0                  # Activ to the nearest tie, under the 20 um of L
 BAND = 0.40                     # tie band between two pairs of rows, Activ and Metal1 height
 BAND_CLEAR = 0.40               # track edge to a tie band
 BAND_END = 0.30                 # band Activ short of the ring's, so that the ring stays one closed loop
+VIA1_PAD = (0.145, 0.105)       # half sizes of the Metal1 that the Via1 PCell draws
 
 
 @dataclass(frozen=True)
@@ -337,6 +338,15 @@ class MatchedArray(Cell):
         level = y(FIRST_TRACK + gate_track * TRACK_PITCH)
         box(top, kit.METAL1, centre - 0.08, y(CONTACT_Y - LANDING_HALF), centre + 0.08, level)
         via1(top, centre, level)
+
+        # A diode's gate and drain vias share one track. At short lengths their pads come closer than the
+        # Metal1 space, so they are bridged.
+        if gate_track == drain_track:
+            for x0, x1 in island.strips[1::2]:
+                drain = (x0 + x1) / 2
+                if abs(drain - centre) - 2 * VIA1_PAD[0] < kit.METAL1_SPACE - 1e-9:
+                    box(top, kit.METAL1, min(drain, centre) - VIA1_PAD[0], level - VIA1_PAD[1],
+                        max(drain, centre) + VIA1_PAD[0], level + VIA1_PAD[1])
 
     def tie_dummy(self, top, island, y, finger):
         """Every terminal of a dummy to its rail, which is on the body net."""

@@ -1,0 +1,26 @@
+* comparator input offset at the 0.90 V level
+* RST_B is held high and INN is swept upward across INP in 0.05 mV steps, set in mV by VSTEP through a gain
+* of 1/1000. The latch follows the sweep, so OUT falls where the threshold stage trips, and that INN - INP is
+* the offset.
+
+.param level = 0.90
+.param ibias = 2.5u
+
+VDD vdd 0 {vdd}
+IB vdd ibias {ibias}
+VR rst_b 0 {vdd}
+EHALF half 0 vdd 0 0.5
+VINP inp 0 {level}
+VSTEP step 0 0
+EDIFF inn inp step 0 1m
+
+XDUT inp inn rst_b ibias out vdd 0 comparator
+
+.control
+dc VSTEP -40 40 0.05
+meas dc offset_mv when v(out) = v(half) fall=1
+let offset_magnitude_mv = abs(offset_mv)
+print offset_magnitude_mv
+.endc
+
+.end
