@@ -1,7 +1,7 @@
 * comparator input offset at the 0.90 V level
 * RST_B is held high and INN is swept upward across INP in 0.05 mV steps, set in mV by VSTEP through a gain
-* of 1/1000. The latch follows the sweep, so OUT falls where the threshold stage trips, and that INN - INP is
-* the offset.
+* of 1/1000. The offset is the INN - INP at which the threshold stage's output Y rises through VDD/2. Y is read
+* rather than OUT because a DC solution may start with the latch set.
 
 .param level = 0.90
 .param ibias = 2.5u
@@ -18,7 +18,7 @@ XDUT inp inn rst_b ibias out vdd 0 comparator
 
 .control
 dc VSTEP -40 40 0.05
-meas dc offset_mv when v(out) = v(half) fall=1
+meas dc offset_mv when v(xdut.xd.y) = v(half) rise=1
 let offset_magnitude_mv = abs(offset_mv)
 print offset_magnitude_mv
 .endc
