@@ -539,3 +539,158 @@ reference units instead of three, so every output unit carries half its current 
 word, as it would with every output device at half width. tests/test_sample_ramp.py applies it to a copy and
 checks the netlist. Only the linearity bench's full-scale row can catch it, so its fault entry waits for that
 bench (missing:fault:ramp_mirror_half_width).
+
+comparator
+----------
+
+The comparator times the ramp (Katic et al., section 5, Fig. 9). An NMOS pair compares the ramp (INN) with
+Vref (INP), and a PMOS mirror load turns the pair's current difference into the single-ended node X. X is
+precharged to VDD during the reset and falls once the ramp passes Vref. The dynamic threshold-detecting
+latch follows it. A threshold stage (a PMOS on X against a current sink on the bias mirror's gate) raises Y
+when X has fallen far enough to beat the sink, and an SR latch of two NANDs then holds P high. OUT, P
+inverted by the output driver, falls at the crossing and stays low until RST_B resets the latch, clears Y
+and precharges X. RST_B is the sampling window, so the comparator is reset in every sampling phase and
+released when the gate opens.
+
+=======  =========  ==========================================================================
+port     direction  function
+=======  =========  ==========================================================================
+INP      input      Vref, gate of the pair's DP side (Metal4, right edge)
+INN      input      the ramp, gate of the pair's DN side (Metal4, right edge)
+RST_B    input      active-low reset, the sampling window (Metal4, top edge)
+IBIAS    input      2.5 uA into the bias mirror's diode, decoupled by 400 fF (Metal4, bottom edge)
+OUT      output     falls when the ramp passes Vref, to the input pulse generator (Metal4, top edge)
+VDD      supply     Metal3 strap along the top edge
+VSS      ground     Metal3 strap along the bottom edge
+=======  =========  ==========================================================================
+
+==================  ==================================================================================
+cell                contents
+==================  ==================================================================================
+comparator_pair     diff_pair, two devices of 1 um by 1 um on each side
+comparator_load     mirror_array, PMOS, one unit of two 2 um by 0.5 um devices for the diode and one for X
+comparator_bias     mirror_array, NMOS, 1 um by 1 um devices, one unit on IBIAS and six for the 15 uA tail
+cmim_array          the 400 fF array of sample_ramp, from IBIAS to VSS
+threshold_latch     a row of the reset inverter, reset_pair, threshold_stage, the Y inverter, two
+                    latch_nand and a bank_predriver for OUT
+==================  ==================================================================================
+
+Sizing
+~~~~~~
+
+The NMOS pair must stay in saturation with its common mode at VDD - 0.18 V, the top of the Vref range at ss
+(0.90 V at 1.08 V). Its source then sits at Vref less V_GS, and its drain at VDD less the load's V_SG, so the
+pair is narrow and long (V_GS near 0.41 V at 5 uA) and the load's diode is wide enough to keep its V_SG
+below that. A wider, weak-inversion pair would be faster, but it loses saturation at ss. The threshold sink
+is twice a bias device in W/L, about 2.5 uA, against a 2 um by 0.13 um PMOS, so Y trips when X is about
+0.41 V below VDD. The reset pair's two devices have their own gates and drains: the NMOS clears Y on RST and
+the PMOS precharges X on RST_B.
+
+Layout
+~~~~~~
+
+The decoupler takes the left of the block, with its TOP bus along the bottom as IBIAS and its BOT bus along
+the top as VSS, which also carries the latch row's VSS rail. The bias mirror sits to its right, and above it
+the pair and the load side by side, each in its own guard ring. The latch row runs over them. TAIL, DP and X
+join the arrays' Metal3 straps on Metal4 levels, X goes up on a Metal4 column to the row's X track, and the
+inputs run out on Metal4 to the right edge. The load's ring reaches VDD by a Metal3 spine up the right edge.
+The block is 50.98 um by 28.01 um (1428 um2), is extracted with wire resistance, and passes drc, lvs, pex,
+lef and rebuilt. The layout check passes on its three arrays, which the block's matched record lists.
+
+The extracted node X carries 19.3 fF of wiring beside about 7 fF of devices, and DP 20.0 fF. This is what
+makes the extracted delay 1.0 ns longer than the schematic's at tt.
+
+Figures
+~~~~~~~
+
+Three benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
+signoff 1.6c). The ramp's slope is 80 mV/ns at tt, scaled by the extracted tap delay to 51.5 mV/ns at ss
+and 117.2 mV/ns at ff, and the reset is the sampling window, 2.0, 3.1 and 1.3 ns.
+
+- comparator_delay (benches/comparator_delay.sp) runs two comparators, one at a Vref of 0.90 V and one at
+  0.75 V, through nine conversions 12.5 ns apart. The ramps start 5, 0.3, 2, 0.3, 5, 1, 0.5 and 3 ns before
+  the crossing, so that each length follows a different one, and the ninth starts 30 mV above Vref. Between
+  conversions the ramp stops 0.1 V below VDD, so at ss the 0.90 V comparator's ramp stops 1.55 ns after the
+  crossing, before the comparator has decided. The delay runs from the crossing to OUT at VDD/2, the
+  saturated delay from the end of the reset, and the restore time from the start of the reset until OUT
+  and X are both back above 90 % of VDD. The power is the mean supply current over one period, the bias
+  current included.
+- comparator_kickback (benches/comparator_kickback.sp) puts a second comparator behind 15 kOhm on Vref and
+  on a ramp node of 856 fF charged by a current, as sample_ramp makes it. It reports the largest
+  disturbance of Vref over a period and at the crossing, the ramp's largest distance from its straight line
+  up to half a nanosecond after OUT falls, and the shift of the edge against the comparator with ideal
+  sources.
+- comparator_offset (benches/comparator_offset.sp) sweeps INN across a 0.90 V INP and reports the
+  difference at which Y rises through VDD/2. Y is read rather than OUT, because a DC solution may start
+  with the latch set.
+
+gibladder.comparators reads the delay and kickback waveforms. The delay and kickback figures are from commit
+702be71, the offset figures from 483e1c4, which only moved the offset bench from OUT to Y. The layout is the
+same in both.
+
+==========================================  ==============  ==============  ==============  ======
+figure                                      tt              ss              ff              target
+==========================================  ==============  ==============  ==============  ======
+delay at Vref 0.90 V and 0.75 V (ps)        2496, 2541      3475, 3748      1885, 1935
+delay spread over ramp lengths (ps)         17.6, 6.5       144.8, 86.6     14.7, 26.6
+delay spread, input-referred (mV)           1.41            7.45            3.12            1.0
+saturated delay (ps)                        2190            3221            1641
+restore after a crossing (ps)               1076            1778            754
+reset margin against the window (ps)        924             1322            546             100
+power (uW)                                  29.6            24.1            37.1
+Vref kick over a period (mV)                85.2            54.8            112.6
+Vref kick at the crossing (mV)              9.6             6.5             13.3
+ramp kick (mV)                              6.2             4.4             7.2
+edge shift from the kicks (ps, mV)          148, 11.5       13, 0.7         142, 16.1
+offset at 0.90 V (mV)                       -5.89           -15.35          -4.35
+==========================================  ==============  ==============  ==============  ======
+
+With 40 mismatch samples at tt (``signoff sim signoff/pulse_adc.toml comparator_offset --corner tt --samples
+40``, at 483e1c4) the offset ranges from -14.2 mV to +6.1 mV with a sigma of 4.34 mV.
+
+The delay's dependence on the ramp length is the same every time a length comes back (the two 0.3 ns ramps
+agree within 4 ps at tt and ss), so it is not the previous conversion that moves it. A short ramp starts
+with X still falling from its precharge at VDD towards the value at which the mirror output, in triode,
+carries the INN current, and it decides late by the lag at tt and ss. The reset margin holds with room at
+every corner, and it is a specification row (comparator_reset_margin, at least 100 ps). The Vref kick over
+a period comes from the sampling step, when the ramp falls by up to 0.5 V. Behind a bare 15 kOhm it is tens
+of millivolts, so the offset trim's decoupling capacitor must hold Vref through it. The offset at ss is
+larger because the DP side of the pair is close to triode at 0.90 V.
+
+Two targets are missed, and each is listed in signoff/pending with its figures:
+
+- miss:comparator_delay_variation, the delay spread against 1 mV, missed at every corner. The tries ran on
+  the schematic, each at tt, ss and ff and at both levels, with the spread at ss at 0.90 V given here:
+  a PMOS current-source load with the INP drain on VDD and X resting at VDD (spread 40 ps to 85 ps at tt,
+  with delays above 2 ns); a NAND on X as the threshold, which never tripped at the top of the common mode
+  range; mirror loads of 1 um to 4 um and pairs from 2 devices of 2 um by 0.5 um to 1 um by 2 um (77 ps to
+  735 ps at ss, the narrow, long pair being the only kind that stays in saturation there); the bias
+  decoupler at 0, 0.4, 0.5, 0.8 and 2 pF (81 ps to 156 ps, and at 0 pF a slow drift from the tail's kick on
+  the bias gate, which the 400 fF decoupler removes at tt); twice the bias current (180 ps); no precharge
+  of X (497 ps); a precharge that ends half a window before the reset (179 ps, with the short ramps then
+  early rather than late); twice the threshold stage (93 ps); and a skewed Y inverter (103 ps). The design
+  as built, with its 400 fF decoupler, gives 88 ps at ss at 0.90 V and 51 ps at 0.75 V on the schematic, and
+  145 ps and 87 ps extracted.
+- miss:comparator_delay_budget. The comparator decides 2.5 ns after the crossing at tt, while latch 15's
+  window opens 0.47 ns after CLK_REF. An input at the top of the range crosses Vref soon after the gate
+  opens, so the gate must open about 2 ns before the ladder starts, and the ss delay (3.5 ns) with its
+  ramp headroom of 0.18 V leaves the period without room for that lead. This is finding C1 of the design
+  review.
+
+Checks
+~~~~~~
+
+tests/test_comparators.py runs the measurement code on synthetic waveforms: an output that never falls, a
+ramp that never crosses, an output that falls before the crossing or is not restored by the end of the
+reset, the wrong number of resets, unequal spreads, saturated delays and restore times in both orders, and
+garbled, short and missing files, each of which must fail. tests/test_comparator.py checks the block's
+netlist and holds two hand figures:
+
+- The offset sigma of 40 seeds on the schematic at tt (4.12 mV) against the Pelgrom estimate from the kit's
+  mismatch constants, 3.90 mV from the pair and 2.20 mV from the load referred by gm_p / gm_n = 1.03, 4.51
+  mV in all, held within 0.6 to 1.4.
+- The delay against a hand estimate in which X falls by gm S t^2 / C_X down to the threshold stage's trip
+  point (gm 44.0 uS, C_X 7.08 fF from a current step into X, trip at 0.793 V). It gives 921 ps against the
+  bench's 1482 ps at tt, outside 0.7 to 1.4. X reaches its trip point 920 ps to 940 ps after the crossing as
+  the estimate says, and the threshold stage and the gates then take about 0.55 ns more, which the estimate
+  leaves out. The case is kept as an expected failure (miss:comparator_delay_hand).

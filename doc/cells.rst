@@ -187,7 +187,10 @@ The whole array sits in a guard ring of its own, drawn by guard_ring. A PMOS arr
 in one n-well, and an NMOS array a substrate-tie ring.
 
 The channel length must be at least 0.5 um, because the gate contact's Metal1 lies between the source and
-drain strips of the first finger.
+drain strips of the first finger. At 0.5 um a diode-connected device's gate and drain vias, which land on
+the same track, come 0.15 um apart, under the Metal1 space, so the generator bridges them in Metal1 where
+they are closer than that. The comparator's load (comparator_load) is the first size that needs it; every
+earlier cell's layout is unchanged by it (XOR against the layouts of commit 37f0d5c).
 
 A PMOS array taller than the latch-up rule allows (a device more than 18 um from the ring) gets a band of
 ties between two pairs of rows, joined to the ring in Metal1. With ``shield`` set, a track on the body net
@@ -699,3 +702,51 @@ VSS    ground     Metal1 (bottom rail)
 The row is two pulse_inverter clock stages, then gate, inverter, inverter and gate for the master and the
 same for the slave, 18.41 um by 4.55 um. It fits the 19.42 um slot of the ladder.
 
+
+device_pair and split_inverter
+------------------------------
+
+Two cells on the row template for the comparator's threshold latch, each an NMOS and a PMOS of two fingers
+in one column with their sources on the rails and their own gates. GN is carried down beside the NMOS and
+GP up beside the PMOS, so both take their Via1 clear of the gap.
+
+device_pair keeps the two drains apart. Each drain strip reaches into the gap to its own Via1 and a Metal2
+bar: DN at the lower band, out to the left, and DP at the upper band, ending short of the GP pad. The two
+vias sit one above the other, so the strips must be at least 0.35 um apart, and with equal fingers only a
+difference in length sets them apart. The lengths must therefore differ by at least 0.35 um.
+split_inverter joins both drains on one Metal1 output bar across the gap, like inverter_tap.
+
+=====  =========  ============================================
+port   direction  layer
+=====  =========  ============================================
+GN     input      Metal1, carried down beside the NMOS
+GP     input      Metal1, carried up beside the PMOS
+DN     inout      Metal2, lower gap band (device_pair)
+DP     inout      Metal2, upper gap band (device_pair)
+OUT    output     Metal1, output bar in the gap (split_inverter)
+VDD    supply     Metal1 (top rail)
+VSS    ground     Metal1 (bottom rail)
+=====  =========  ============================================
+
+===========  ====================================  ==============
+parameter    default                               range
+===========  ====================================  ==============
+nmos_width   1 um, both fingers together           0.6 to 4 um
+nmos_length  0.13 um                               0.13 to 2 um
+pmos_width   1 um                                  0.6 to 4 um
+pmos_length  0.5 um (split_inverter: 0.13 um)      0.13 to 2 um
+===========  ====================================  ==============
+
+================  ==================  ==================  =================================================
+cell              NMOS                PMOS                use
+================  ==================  ==================  =================================================
+threshold_stage   1 um / 0.5 um       2 um / 0.13 um      split_inverter; the sink on the bias gate (twice a
+                                                          bias device's W/L) and the PMOS on X
+reset_pair        0.6 um / 0.13 um    0.6 um / 0.5 um     device_pair; the NMOS clears Y on RST, the PMOS
+                                                          precharges X on RST_B
+================  ==================  ==================  =================================================
+
+The row router (gibladder.rows) now names a placed cell's Metal2 by the pin that it lies under, for every
+pin of the cell, so that a cell with two pins on one net does not count the Metal2 under the second pin as
+an obstacle. Every earlier cell's layout is unchanged by it (XOR against commit
+37f0d5c).

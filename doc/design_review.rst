@@ -315,8 +315,11 @@ the review's own.
        not read 31 or 0, and its own row holds it at 0 at every corner. The
        comparator bench reports the saturated path delay against the start
        of latch 15's window.
-     - Not built yet (``missing:bench:linearity``,
-       ``missing:cell:comparator``).
+     - The comparator's delay bench reports the saturated delay at every
+       corner (2190, 3221 and 1641 ps on the extracted block, in the
+       comparator block notes). The clip_errors row is not built yet
+       (``missing:bench:linearity``), and the check against latch 15's
+       window waits for ``missing:cell:tdc_core``.
 
 Findings of the sample-and-ramp build
 -------------------------------------
@@ -375,3 +378,65 @@ are in the sample_ramp block notes.
        gate-drain capacitance, and about three quarters of it is still on
        the gate one period later.
      - ``miss:sample_ramp_memory``.
+
+Findings of the comparator build
+--------------------------------
+
+The extracted comparator and its three benches, with schematic runs of the
+tries, showed five more cases. The figures are in the comparator block notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The comparator decides 2.50, 3.47 and 1.88 ns after the crossing at
+       tt, ss and ff, while latch 15's window opens 0.47, 0.74 and 0.32 ns
+       after CLK_REF. An input at the top of the range crosses Vref just
+       after the gate opens, so the gate must open about 2 ns (3 ns at ss)
+       before the ladder starts. The ss period has 1.2 ns of margin, and at
+       ss the ramp has only 0.18 V of headroom above a 0.90 V Vref, which it
+       covers in 3.5 ns.
+     - Not fixed. The NMOS pair must stay saturated with its common mode
+       0.18 V below VDD, which keeps it narrow, long and in strong
+       inversion, and the preamplifier has 25 uW. A faster preamplifier
+       (more current, a lower Vref range, or a load that needs less
+       headroom than a PMOS diode) and the gate opening's lead in the timing
+       generator are to be decided together.
+     - ``miss:comparator_delay_budget`` (tests/test_comparator.py, an
+       expected failure on the schematic at tt).
+   * - C2
+     - The delay depends on how long the ramp ran before the crossing by
+       1.41, 7.45 and 3.12 mV input-referred, against 1 mV. A short ramp
+       finds X still settling from its precharge at VDD.
+     - Not fixed. Eleven variants were tried on the schematic (listed in
+       the block notes). Ending the precharge half a window early reverses
+       the sign of the error instead of removing it.
+     - ``miss:comparator_delay_variation``.
+   * - C3
+     - Behind the 15 kOhm of the tap string and with no capacitor, Vref
+       moves by 55 to 113 mV over a period, mostly at the sampling step, and
+       by 6.5 to 13.3 mV at the crossing. The kicks shift the edge by 11.5
+       mV at tt and 16.1 mV at ff.
+     - The offset trim's decoupling capacitor must hold Vref through the
+       sampling step. Its kick bench is to use the extracted comparator.
+     - ``missing:cell:offset_trim``; the comparator_kickback bench.
+   * - C4
+     - The extracted node X carries 19.3 fF of wiring beside about 7 fF of
+       devices, and DP 20.0 fF, which makes the extracted delay 1.0 ns
+       longer than the schematic's at tt.
+     - Not fixed. The latch row's X track lies 4 um left of the pair's DN
+       strap, and the load's OUT0 strap is 11.5 um to the right of it. A
+       load mirrored so that its straps face the pair, with the row's X
+       track over them, would shorten X to a few microns.
+     - The comparator_delay bench on the extracted block.
+   * - C5
+     - The comparator draws 29.6 uW at tt against the 25 uW of the power
+       plan, 37.1 uW at ff.
+     - Not fixed. The tail's 15 uA is the least that keeps the delay near
+       2.5 ns.
+     - The comparator_delay bench's power figure; ``missing:bench:power``.
