@@ -598,7 +598,10 @@ The block is 50.98 um by 28.01 um (1428 um2), is extracted with wire resistance,
 lef and rebuilt. The layout check passes on its three arrays, which the block's matched record lists.
 
 The extracted node X carries 19.3 fF of wiring beside about 7 fF of devices, and DP 20.0 fF. This is what
-makes the extracted delay 1.0 ns longer than the schematic's at tt.
+makes the extracted delay 1.0 ns longer than the schematic's at tt. Two other layouts were extracted and not
+kept (finding C4 of the design review): the load flipped to face the pair with X over the gap (delay 2.40,
+3.31 and 1.81 ns, spread 1.88, 7.55 and 1.78 mV at tt, ss and ff), and the same with the pair's and the load's
+gate tracks shielded (2.41, 3.34 and 1.82 ns, 2.09, 8.01 and 0.83 mV, ramp kick 3.8 mV at tt).
 
 Figures
 ~~~~~~~

@@ -429,10 +429,14 @@ tries, showed five more cases. The figures are in the comparator block notes.
      - The extracted node X carries 19.3 fF of wiring beside about 7 fF of
        devices, and DP 20.0 fF, which makes the extracted delay 1.0 ns
        longer than the schematic's at tt.
-     - Not fixed. The latch row's X track lies 4 um left of the pair's DN
-       strap, and the load's OUT0 strap is 11.5 um to the right of it. A
-       load mirrored so that its straps face the pair, with the row's X
-       track over them, would shorten X to a few microns.
+     - Not fixed. Two layouts were tried on the extracted block. A load
+       flipped to face the pair, with the latch row's X track over the gap
+       between the DN and OUT0 straps, cut the delay by 4 % but raised the
+       spread at tt to 1.88 mV. Shielding the gate tracks of the pair and
+       the load as well cut the ramp kick from 6.2 to 3.8 mV and met the
+       spread at ff (0.83 mV), but raised it to 2.09 mV at tt. Of what is
+       left on X, 5.4 fF couple it to INN and 4.3 fF to DP, mostly in the
+       pair's and the load's bundles. Neither layout was kept.
      - The comparator_delay bench on the extracted block.
    * - C5
      - The comparator draws 29.6 uW at tt against the 25 uW of the power

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .latches import first_after, run_folder
-from .pulses import Parser, check_supply, crossings, read
+from .pulses import Parser, check_supply, crossings, read, report
 from .ramps import constant
 
 DELAY_FILE = "comparator_delay.txt"
@@ -246,19 +246,14 @@ def main(argv=None):
     delay_bench.add_argument("file", nargs="?", help=f"waveform file, by default $SIGNOFF_DIR/{DELAY_FILE}")
     kickback_bench = benches.add_parser("kickback", help="kick on Vref and on the ramp and the delay it costs")
     kickback_bench.add_argument("file", nargs="?", help=f"waveform file, by default $SIGNOFF_DIR/{KICKBACK_FILE}")
-    try:
+
+    def measured():
         arguments = parser.parse_args(argv)
         if arguments.bench == "delay":
-            figures = delay(arguments.file or run_folder() / DELAY_FILE)
-        else:
-            figures = kickback(arguments.file or run_folder() / KICKBACK_FILE)
-    except ValueError as error:
-        print(f"comparators: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+            return delay(arguments.file or run_folder() / DELAY_FILE)
+        return kickback(arguments.file or run_folder() / KICKBACK_FILE)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("comparators", measured, lambda name, value: f"{value:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pulses
-from .pulses import Parser, crossings, number, read
+from .pulses import Parser, crossings, number, read, report
 
 LATCHES = tuple(range(15, -1, -1))      # D[15] is the most significant bit of a word
 CODES = (0, 11, 14, 11, 1, 31)          # the words bench's conversions, in order
@@ -313,26 +313,21 @@ def main(argv=None):
     delta_bench.add_argument("files", nargs="*", help=f"one file per run, by default $SIGNOFF_DIR/{DELTA_FILES}")
     for bench in (words_bench, delta_bench):
         bench.add_argument("--vdd", help="supply in volts, by default $SIGNOFF_VDD")
-    try:
+
+    def measured():
         arguments = parser.parse_args(argv)
         vdd = supply(arguments.vdd)
         if arguments.bench == "words":
-            figures = words(*read(arguments.file or run_folder() / WORDS_FILE, WORDS_SIGNALS, label), vdd)
-        else:
-            paths = arguments.files or sorted(run_folder().glob(DELTA_FILES))
-            figures = delta(paths, vdd)
-    except ValueError as error:
-        print(f"latches: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+            return words(*read(arguments.file or run_folder() / WORDS_FILE, WORDS_SIGNALS, label), vdd)
+        return delta(arguments.files or sorted(run_folder().glob(DELTA_FILES)), vdd)
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        elif name.endswith("_ps"):
-            print(f"{name} = {value:.1f}")
-        else:
-            print(f"{name} = {value:.4f}")
-    return 0
+    return report("latches", measured, form)
+
+
+def form(name, value):
+    if isinstance(value, int):
+        return f"{value}"
+    return f"{value:.1f}" if name.endswith("_ps") else f"{value:.4f}"
 
 
 if __name__ == "__main__":

@@ -185,12 +185,26 @@ class Parser(argparse.ArgumentParser):
         raise ValueError(message)
 
 
+def report(program, measure, form=lambda name, value: f"{value:.4f}"):
+    """Prints the figures that measure() returns as name = value lines and returns 0; a ValueError from it is
+    printed as one line on stderr and returns 1."""
+    try:
+        figures = measure()
+    except ValueError as error:
+        print(f"{program}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {form(name, value)}")
+    return 0
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m gibladder.pulses",
                     description="Tap times and pulse widths of the reference ladder from an ngspice wrdata file.")
     parser.add_argument("file", nargs="?", help=f"waveform file, by default $SIGNOFF_DIR/{FILE_NAME}")
     parser.add_argument("--vdd", help="supply in volts, by default $SIGNOFF_VDD")
-    try:
+
+    def measured():
         arguments = parser.parse_args(argv)
         path = arguments.file
         if path is None:
@@ -205,14 +219,9 @@ def main(argv=None):
         vdd = number(supply)
         if vdd is None:
             raise ValueError(f"vdd {supply!r} is not a number")
-        figures = measure(*read(path), vdd)
-    except ValueError as error:
-        print(f"pulses: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+        return measure(*read(path), vdd)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("pulses", measured)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .latches import run_folder, supply
-from .pulses import Parser, check_supply, crossings, read
+from .pulses import Parser, check_supply, crossings, read, report
 
 SETTLING_FILES = "settling_[0-9]*.txt"
 HELD_FILE = "settling_held.txt"
@@ -309,27 +309,22 @@ def main(argv=None):
     gain_bench.add_argument("file", nargs="?", help=f"DC sweep file, by default $SIGNOFF_DIR/{GAIN_FILE}")
     for bench in (settling_bench, vtc_bench, memory_bench):
         bench.add_argument("--vdd", help="supply in volts, by default $SIGNOFF_VDD")
-    try:
+
+    def measured():
         arguments = parser.parse_args(argv)
         if arguments.bench == "settling":
             folder = Path(arguments.folder) if arguments.folder else run_folder()
-            figures = settling(sorted(folder.glob(SETTLING_FILES)), folder / HELD_FILE, folder / STEP_FILE,
-                               supply(arguments.vdd))
-        elif arguments.bench == "vtc":
+            return settling(sorted(folder.glob(SETTLING_FILES)), folder / HELD_FILE, folder / STEP_FILE,
+                            supply(arguments.vdd))
+        if arguments.bench == "vtc":
             folder = Path(arguments.folder) if arguments.folder else run_folder()
-            figures = vtc(sorted(folder.glob(VTC_FILES)), sorted(folder.glob(SLOPE_FILES)), folder / VTC_GAIN_FILE,
-                          supply(arguments.vdd))
-        elif arguments.bench == "memory":
-            figures = memory(arguments.file or run_folder() / MEMORY_FILE, supply(arguments.vdd))
-        else:
-            figures = gain_range(arguments.file or run_folder() / GAIN_FILE)
-    except ValueError as error:
-        print(f"ramps: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+            return vtc(sorted(folder.glob(VTC_FILES)), sorted(folder.glob(SLOPE_FILES)), folder / VTC_GAIN_FILE,
+                       supply(arguments.vdd))
+        if arguments.bench == "memory":
+            return memory(arguments.file or run_folder() / MEMORY_FILE, supply(arguments.vdd))
+        return gain_range(arguments.file or run_folder() / GAIN_FILE)
 
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+    return report("ramps", measured, lambda name, value: f"{value}" if isinstance(value, int) else f"{value:.4f}")
 
 
 if __name__ == "__main__":

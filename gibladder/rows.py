@@ -38,6 +38,12 @@ def leaf(layout, name):
     return found if found is not None else lookup(name).draw(layout)
 
 
+def place_instances(top, netlist, cells, origin):
+    """Every instance of a composite's netlist at its origin, in um."""
+    for name, cell, _ in netlist:
+        place(top, cells[cell], *origin[name])
+
+
 def via(layout, lower, upper):
     name = f"via_{lower}_{upper}"
     found = layout.cell(name)

@@ -2,11 +2,11 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Composite, lookup, register
-from ..layout import box, pin, place
+from ..layout import box, pin
 from ..primitives.diff_pair import DiffPair
 from ..primitives.mirror_array import MirrorArray
 from ..primitives.stack import ROW
-from ..rows import PAD, Row, leaf, snap, stack
+from ..rows import PAD, Row, leaf, place_instances, snap, stack
 from .sample_ramp import centre_y, frame, one_box
 
 # FLOORPLAN, um
@@ -105,8 +105,7 @@ class Comparator(Composite):
     def draw(self, layout):
         top = layout.create_cell(self.name)
         plan = self.plan(layout)
-        for name, cell, _ in self.netlist():
-            place(top, plan.cells[cell], *plan.origin[name])
+        place_instances(top, self.netlist(), plan.cells, plan.origin)
         router = Router(top, plan)
         router.supplies()
         router.bias()

@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Composite, count, lookup, register
-from ..layout import DBU, bounds, box, pin, place, region
+from ..layout import DBU, bounds, box, pin, region
 from ..lef import pins as pin_boxes
 from ..primitives.mirror_array import MirrorArray
-from ..rows import PAD, leaf, snap, stack
+from ..rows import PAD, leaf, place_instances, snap, stack
 
 GAIN_BITS = 4
 
@@ -127,8 +127,7 @@ class SampleRamp(Composite):
     def draw(self, layout):
         top = layout.create_cell(self.name)
         plan = self.plan(layout)
-        for name, cell, _ in self.netlist():
-            place(top, plan.cells[cell], *plan.origin[name])
+        place_instances(top, self.netlist(), plan.cells, plan.origin)
         router = Router(top, plan)
 
         # SUPPLIES

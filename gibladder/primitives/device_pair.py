@@ -73,13 +73,10 @@ class DevicePair(Cell):
 
         self.drains(top, stack)
 
-        # gates: GN carried down on the left and GP up on the right, past the drains in the gap
-        low, high = stack.gap(*NMOS_GATE_BAR)
-        stack.gate_to(nmos, low, high)
-        pin(top, "Metal1", "GN", *stack.carry_down(stack.gate_pad("left", low, high, nmos)))
-        low, high = stack.gap(*PMOS_GATE_BAR)
-        stack.gate_to(pmos, low, high)
-        pin(top, "Metal1", "GP", *stack.carry_up(stack.gate_pad("right", low, high, pmos)))
+        # gates past the drains in the gap
+        gate_n, gate_p = stack.gates_apart(NMOS_GATE_BAR, PMOS_GATE_BAR)
+        pin(top, "Metal1", "GN", *gate_n)
+        pin(top, "Metal1", "GP", *gate_p)
 
         pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
         pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])

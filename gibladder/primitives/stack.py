@@ -159,6 +159,16 @@ class Stack:
             else:
                 box(self.top, kit.GATPOLY, x0, y0, x1, device.bottom)
 
+    def gates_apart(self, nmos_band, pmos_band):
+        """Each device's gates on a pad of its own, the NMOS's carried down on the left and the PMOS's up on the
+        right, so that both take their Via1 clear of the gap; returns the two pin boxes."""
+        low, high = self.gap(*nmos_band)
+        self.gate_to(self.nmos, low, high)
+        down = self.carry_down(self.gate_pad("left", low, high, self.nmos))
+        low, high = self.gap(*pmos_band)
+        self.gate_to(self.pmos, low, high)
+        return down, self.carry_up(self.gate_pad("right", low, high, self.pmos))
+
     def gate_pad(self, side, y0, y1, device, finger=None, drop=0.0):
         """Poly bar from the fingers to a contact beside the Activ, with a Metal1 landing for a pin.
 

@@ -57,12 +57,9 @@ class TransmissionGate(Cell):
         # gates: EN on the left, EN_B on the right
         # The pads share their gap bands with the A and B bars, so each is carried on Metal1 past its device,
         # where a Via1 can land clear of the bars.
-        low, high = stack.gap(*NMOS_GATE_BAR)
-        stack.gate_to(nmos, low, high)
-        pin(top, "Metal1", "EN", *stack.carry_down(stack.gate_pad("left", low, high, nmos)))
-        low, high = stack.gap(*PMOS_GATE_BAR)
-        stack.gate_to(pmos, low, high)
-        pin(top, "Metal1", "EN_B", *stack.carry_up(stack.gate_pad("right", low, high, pmos)))
+        enable, enable_b = stack.gates_apart(NMOS_GATE_BAR, PMOS_GATE_BAR)
+        pin(top, "Metal1", "EN", *enable)
+        pin(top, "Metal1", "EN_B", *enable_b)
 
         pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
         pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
