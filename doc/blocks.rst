@@ -616,7 +616,8 @@ and 117.2 mV/ns at ff, and the reset is the sampling window, 2.0, 3.1 and 1.3 ns
   conversions the ramp stops 0.1 V below VDD, so at ss the 0.90 V comparator's ramp stops 1.55 ns after the
   crossing, before the comparator has decided. The delay runs from the crossing to OUT at VDD/2, the
   saturated delay from the end of the reset, and the restore time from the start of the reset until OUT
-  and X are both back above 90 % of VDD. The power is the mean supply current over one period, the bias
+  and X are both back above 90 % of VDD. The reset holds Q high, so OUT high also means that P is low and
+  hence that YB is high and Y cleared. The power is the mean supply current over one period, the bias
   current included.
 - comparator_kickback (benches/comparator_kickback.sp) puts a second comparator behind 15 kOhm on Vref and
   on a ramp node of 856 fF charged by a current, as sample_ramp makes it. It reports the largest
