@@ -580,8 +580,8 @@ Sizing
 
 The NMOS pair must stay in saturation with its common mode at VDD - 0.18 V, the top of the Vref range at ss
 (0.90 V at 1.08 V). Its source then sits at Vref less V_GS, and its drain at VDD less the load's V_SG, so the
-pair is narrow and long (V_GS near 0.41 V at 5 uA) and the load's diode is wide enough to keep its V_SG
-below that. A wider, weak-inversion pair would be faster, but it loses saturation at ss. The threshold sink
+pair is narrow and long, for a large V_GS, and the load's diode is wide enough to keep its V_SG below
+that. A wider, weak-inversion pair would be faster, but it loses saturation at ss. The threshold sink
 is twice a bias device in W/L, about 2.5 uA, against a 2 um by 0.13 um PMOS, so Y trips when X is about
 0.41 V below VDD. The reset pair's two devices have their own gates and drains: the NMOS clears Y on RST and
 the PMOS precharges X on RST_B.
@@ -672,9 +672,10 @@ Two targets are missed, and each is listed in signoff/pending with its figures:
   decoupler at 0, 0.4, 0.5, 0.8 and 2 pF (81 ps to 156 ps, and at 0 pF a slow drift from the tail's kick on
   the bias gate, which the 400 fF decoupler removes at tt); twice the bias current (180 ps); no precharge
   of X (497 ps); a precharge that ends half a window before the reset (179 ps, with the short ramps then
-  early rather than late); twice the threshold stage (93 ps); and a skewed Y inverter (103 ps). The design
-  as built, with its 400 fF decoupler, gives 88 ps at ss at 0.90 V and 51 ps at 0.75 V on the schematic, and
-  145 ps and 87 ps extracted.
+  early rather than late); twice the threshold stage (93 ps); a skewed Y inverter (103 ps); and a mirror
+  output of 1.5 and 2 times the diode (short ramps then early, and the delay 0.7 ns to 1.3 ns longer). The
+  design as built, with its 400 fF decoupler, gives 88 ps at ss at 0.90 V and 51 ps at 0.75 V on the
+  schematic, and 145 ps and 87 ps extracted.
 - miss:comparator_delay_budget. The comparator decides 2.5 ns after the crossing at tt, while latch 15's
   window opens 0.47 ns after CLK_REF. An input at the top of the range crosses Vref soon after the gate
   opens, so the gate must open about 2 ns before the ladder starts, and the ss delay (3.5 ns) with its
