@@ -699,3 +699,11 @@ netlist and holds two hand figures:
   bench's 1482 ps at tt, outside 0.7 to 1.4. X reaches its trip point 920 ps to 940 ps after the crossing as
   the estimate says, and the threshold stage and the gates then take about 0.55 ns more, which the estimate
   leaves out. The case is kept as an expected failure (miss:comparator_delay_hand).
+- The power of the delay bench (28.2 uW on the schematic at tt) against the static draw of an operating
+  point at rest (21.7 uW, the bias and the tail), held within 1.0 to 1.6 of it.
+- The Vref kick at the crossing (6.71 mV on the schematic at tt) against the string's 15 kOhm times the INP
+  input capacitance from an AC run (9.57 fF) times half the ramp's slope, because near the crossing the tail
+  follows the common mode, 5.74 mV, held within 0.7 to 1.4.
+
+The saturated delay, the restore time, the ramp kick and the edge shift have no such check yet
+(missing:check:comparator_figures).

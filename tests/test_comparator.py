@@ -181,6 +181,39 @@ def test_delay_against_hand_estimate(root, tmp_path, schematic_delay):
         f"{gm * 1e6:.1f} uS and C_X {c_x * 1e15:.2f} fF, offset {offset_mv:.2f} mV), bench {simulated * 1e12:.0f} ps")
 
 
+# POWER AND KICK
+STRING = 15e3                   # ohm, the kickback bench's Vref source resistance
+
+
+def static_point(folder):
+    """Static supply power at rest and the input capacitance of INP at balance, on the schematic at tt."""
+    found = sim.run((ROOT / "tests/cases/comparator_static.sp").read_text(), netlists(), folder)
+    return sim.need(found, "static_uw", "input_ff")
+
+
+def test_power_against_the_static_current(schematic_delay, tmp_path):
+    static, _ = static_point(tmp_path)
+
+    # the static draw is the bias and the tail, 17.5 uA or 21 uW; the period adds the threshold sink after the
+    # crossing and the switching, 28.2 uW against 21.7 uW at tt
+    ratio = schematic_delay["power_hi_uw"] / static
+    assert 1.0 < ratio < 1.6, f"power {schematic_delay['power_hi_uw']:.2f} uW against {static:.2f} uW static"
+
+
+def test_vref_kick_against_the_input_capacitance(tmp_path):
+    sim.run((ROOT / "benches/comparator_kickback.sp").read_text(), netlists(), tmp_path / "kick")
+    figures = comparators.kickback(tmp_path / "kick" / comparators.KICKBACK_FILE)
+    _, input_ff = static_point(tmp_path / "static")
+
+    # Near the crossing the tail follows the common mode at half the ramp's slope, so the INP gate draws
+    # C_in S / 2 through the string: 15 kOhm x 9.57 fF x 40 mV/ns = 5.74 mV against 6.71 mV at tt.
+    slope = 80e6
+    estimate = STRING * input_ff * 1e-15 * slope / 2 * 1e3
+    ratio = figures["vref_kick_at_crossing_mv"] / estimate
+    assert 0.7 < ratio < 1.4, (f"Vref moves {figures['vref_kick_at_crossing_mv']:.2f} mV at the crossing against "
+                               f"{estimate:.2f} mV from C_in = {input_ff:.2f} fF")
+
+
 # The top code's crossing comes right after the gate opens, and its input pulse must reach latch 15 in that
 # latch's window, which starts 0.47 ns after CLK_REF at tt on the extracted ladder.
 LADDER_START = 0.47e-9
