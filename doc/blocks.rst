@@ -699,11 +699,15 @@ netlist and holds two hand figures:
   bench's 1482 ps at tt, outside 0.7 to 1.4. X reaches its trip point 920 ps to 940 ps after the crossing as
   the estimate says, and the threshold stage and the gates then take about 0.55 ns more, which the estimate
   leaves out. The case is kept as an expected failure (miss:comparator_delay_hand).
+- The same estimate with the static offset as the overdrive at the crossing, 2 gm (V0 t + S t^2 / 2) / C_X,
+  and the threshold stage's response taken from a second run in which X is driven down at the rate that the
+  estimate gives at the trip point (390 ps at 0.90 V/ns). It gives 1224 ps against 1482 ps, held within 0.7
+  to 1.4. With V0 = 30 mV plus the offset it gives 934 ps for the saturated delay against 1269 ps, held
+  within 0.6 to 1.4.
 - The power of the delay bench (28.2 uW on the schematic at tt) against the static draw of an operating
   point at rest (21.7 uW, the bias and the tail), held within 1.0 to 1.6 of it.
 - The Vref kick at the crossing (6.71 mV on the schematic at tt) against the string's 15 kOhm times the INP
   input capacitance from an AC run (9.57 fF) times half the ramp's slope, because near the crossing the tail
   follows the common mode, 5.74 mV, held within 0.7 to 1.4.
 
-The saturated delay, the restore time, the ramp kick and the edge shift have no such check yet
-(missing:check:comparator_figures).
+The restore time, the ramp kick and the edge shift have no such check yet.

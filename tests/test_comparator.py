@@ -181,6 +181,67 @@ def test_delay_against_hand_estimate(root, tmp_path, schematic_delay):
         f"{gm * 1e6:.1f} uS and C_X {c_x * 1e15:.2f} fF, offset {offset_mv:.2f} mV), bench {simulated * 1e12:.0f} ps")
 
 
+def stage_response(rate, folder):
+    """Time from x passing its trip point to OUT at half the supply, with x driven down at rate (V/s)."""
+    deck = (ROOT / "tests/cases/comparator_stage.sp").read_text().replace(
+        ".param start = 2n", f".param start = 2n\n.param rate = {rate:g}")
+    found = sim.run(deck, [*netlists(), top_level()], folder)
+    return sim.need(found, "response_ps")[0] * 1e-12
+
+
+@pytest.fixture(scope="module")
+def hand_inputs(tmp_path_factory):
+    """gm of a pair device, x's trip point and capacitance, and the static offset, on the schematic at tt."""
+    folder = tmp_path_factory.mktemp("comparator_hand")
+    (offset_mv,) = sim.need(sim.run((ROOT / "benches/comparator_offset.sp").read_text(), netlists(),
+                                    folder / "offset"), "offset_mv")
+    gm, _ = balance(ROOT, folder / "balance")
+    x_trip, c_x = node_x(ROOT, folder)
+    return {"gm": gm, "x_trip": x_trip, "c_x": c_x, "offset": offset_mv * 1e-3, "folder": folder}
+
+
+def discharge_time(inputs, overdrive, slope):
+    """Time after which x has fallen to its trip point when the input starts at overdrive past the level and
+    rises at slope: 2 gm (overdrive t + slope t^2 / 2) / C_X = VDD - x_trip."""
+    swing = float(sim.corners()["tt"]["vdd"]) - inputs["x_trip"]
+    charge = inputs["c_x"] * swing / (2 * inputs["gm"])
+    return (-overdrive + math.sqrt(overdrive ** 2 + 2 * slope * charge)) / slope
+
+
+def test_delay_with_the_stage_response(schematic_delay, hand_inputs):
+    slope = schematic_delay["slope_mv_per_ns"] * 1e6
+
+    # the static trip lies below the level, so x already has that much overdrive at the crossing
+    overdrive = -hand_inputs["offset"]
+    discharge = discharge_time(hand_inputs, overdrive, slope)
+    rate = 2 * hand_inputs["gm"] * (overdrive + slope * discharge) / hand_inputs["c_x"]
+    response = stage_response(rate, hand_inputs["folder"] / "stage")
+    estimate = discharge + response
+
+    # at tt x falls in 834 ps and the stage answers in 388 ps at 0.92 V/ns, 1222 ps against 1482 ps
+    simulated = schematic_delay["delay_hi_ps"] * 1e-12
+    assert 0.7 < estimate / simulated < 1.4, (f"hand {estimate * 1e12:.0f} ps (x {discharge * 1e12:.0f} ps, stage "
+                                              f"{response * 1e12:.0f} ps at {rate * 1e-9:.2f} V/ns), bench "
+                                              f"{simulated * 1e12:.0f} ps")
+
+
+def test_saturated_delay_with_the_stage_response(schematic_delay, hand_inputs):
+    slope = schematic_delay["slope_mv_per_ns"] * 1e6
+
+    # the saturated conversion's ramp starts 30 mV above the level when the reset ends
+    overdrive = 30e-3 - hand_inputs["offset"]
+    discharge = discharge_time(hand_inputs, overdrive, slope)
+    rate = 2 * hand_inputs["gm"] * (overdrive + slope * discharge) / hand_inputs["c_x"]
+    response = stage_response(rate, hand_inputs["folder"] / "saturated_stage")
+    estimate = discharge + response
+
+    # at tt x falls in 561 ps and the stage answers in about 380 ps at 1.0 V/ns, about 0.94 ns against 1.27 ns
+    simulated = schematic_delay["saturated_delay_hi_ps"] * 1e-12
+    assert 0.6 < estimate / simulated < 1.4, (f"hand {estimate * 1e12:.0f} ps (x {discharge * 1e12:.0f} ps, stage "
+                                              f"{response * 1e12:.0f} ps at {rate * 1e-9:.2f} V/ns), bench "
+                                              f"{simulated * 1e12:.0f} ps")
+
+
 # POWER AND KICK
 STRING = 15e3                   # ohm, the kickback bench's Vref source resistance
 
