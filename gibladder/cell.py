@@ -123,6 +123,16 @@ class Composite(Cell):
         return "\n".join(lines + [".ends", ""])
 
 
+def hierarchy(name):
+    """The cell's name and those of every cell under it, each once, parents first."""
+    found = [name]
+    cell = lookup(name)
+    if isinstance(cell, Composite):
+        for _, child, _ in cell.netlist():
+            found += [entry for entry in hierarchy(child) if entry not in found]
+    return found
+
+
 def register(cell):
     if cell.name in REGISTRY:
         raise ValueError(f"cell {cell.name} is registered twice")

@@ -91,6 +91,17 @@ def output_fall(time, out, vdd, rise, stop, name, conversion):
     return float(found)
 
 
+def decision(time, ramp, level, out, vdd, rise, stop, conversion):
+    """The ramp's crossing and OUT's fall after the reset rise, each a (values, name) pair; OUT must fall after
+    the crossing."""
+    cross = crossing(time, ramp[0], level, rise, stop, ramp[1], conversion)
+    edge = output_fall(time, out[0], vdd, rise, stop, out[1], conversion)
+    if edge <= cross:
+        raise ValueError(f"{label(out[1])} falls {(cross - edge) * 1e12:.3f} ps before {label(ramp[1])} crosses "
+                         f"the level in conversion {conversion}")
+    return cross, edge
+
+
 def restored(time, values, threshold, fall, rise, name, conversion):
     """First time after the reset fall at which the node is at or above the threshold."""
     if at(time, values, fall) >= threshold:
@@ -135,11 +146,7 @@ def comparator(time, signals, side, vdd, falls, rises, path):
             continue
 
         # DELAY AND SLOPE
-        cross = crossing(time, ramp, level, rise, stop, ramp_name, conversion)
-        edge = output_fall(time, out, vdd, rise, stop, out_name, conversion)
-        if edge <= cross:
-            raise ValueError(f"{label(out_name)} falls {(cross - edge) * 1e12:.3f} ps before {label(ramp_name)} "
-                             f"crosses the level in conversion {conversion}")
+        cross, edge = decision(time, (ramp, ramp_name), level, (out, out_name), vdd, rise, stop, conversion)
         delays.append(edge - cross)
         if cross + SLOPE_STEP > time[-1]:
             raise ValueError(f"the data end less than {SLOPE_STEP * 1e9:g} ns after {label(ramp_name)} crosses "
@@ -196,10 +203,8 @@ def kickback(path):
     ramp_b, vref_b = signals["ramp_b"], signals["vref_b"]
 
     # IDEAL SOURCES
-    cross_a = crossing(time, signals["ramp_a"], level_a, rise, math.inf, "ramp_a", conversion)
-    edge_a = output_fall(time, signals["out_a"], vdd, rise, math.inf, "out_a", conversion)
-    if edge_a <= cross_a:
-        raise ValueError(f"OUT_A falls {(cross_a - edge_a) * 1e12:.3f} ps before RAMP_A crosses the level")
+    cross_a, edge_a = decision(time, (signals["ramp_a"], "ramp_a"), level_a, (signals["out_a"], "out_a"), vdd,
+                               rise, math.inf, conversion)
     delay_a = edge_a - cross_a
 
     # UNDISTURBED RAMP

@@ -21,6 +21,8 @@ EDGE = 0.05                     # a via on a long bar keeps this far inside its 
 WIDE_BAR = 0.6                  # a Metal1 pin wider than this takes its via at one end
 SUPPLIES = ("VDD", "VSS")
 VIA_PITCH = 0.50                # closer stubs of one net share one Via2
+LINE = 0.15                     # half width of a block's Metal3 or Metal4 line
+PATCH = 0.26                    # half height of a via pad passed through, for the 0.144 um2 area rule
 
 
 def snap(value):
@@ -62,6 +64,25 @@ def stack(top, x, y, metals, patch):
     for metal in metals[1:-1]:
         box(top, kit.PIN_LAYERS[metal][0], snap(x) - patch[0], snap(y) - patch[1], snap(x) + patch[0],
             snap(y) + patch[1])
+
+
+class Wiring:
+    """Straight lines and via stacks of a block's router, in um."""
+
+    def __init__(self, top, plan):
+        self.top = top
+        self.plan = plan
+
+    def stack(self, x, y, metals):
+        stack(self.top, x, y, metals, (PAD[0], PATCH))
+
+    def vertical(self, layer, x, y0, y1, half=LINE):
+        low, high = sorted((y0, y1))
+        box(self.top, layer, x - half, low - PAD[1], x + half, high + PAD[1])
+
+    def horizontal(self, layer, y, x0, x1, half=0.10):
+        low, high = sorted((x0, x1))
+        box(self.top, layer, low - PAD[0], y - half, high + PAD[0], y + half)
 
 
 def overlap(first, second, space):

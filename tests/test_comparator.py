@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from gibladder import comparators, kit, sim
-from gibladder.cell import Composite
+from gibladder.cell import hierarchy
 from gibladder.library import lookup
 from test_matched_hand_calc import SAMPLES, pelgrom_offset_sigma_mv, threshold_area_constant
 
@@ -17,18 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 # NETLISTS
-def subcircuits(name):
-    """Names of the cell and of every cell under it, each once, parents first."""
-    found = [name]
-    cell = lookup(name)
-    if isinstance(cell, Composite):
-        for _, child, _ in cell.netlist():
-            found += [entry for entry in subcircuits(child) if entry not in found]
-    return found
-
-
 def netlists(name="comparator"):
-    return [lookup(cell).spice() for cell in subcircuits(name)]
+    return [lookup(cell).spice() for cell in hierarchy(name)]
 
 
 def top_level(name="comparator"):
@@ -88,7 +78,7 @@ def test_ports():
 
 
 def test_subcircuits_cover_the_schematic():
-    assert set(subcircuits("comparator")) == {
+    assert set(hierarchy("comparator")) == {
         "comparator", "threshold_latch", "comparator_bias", "comparator_pair", "comparator_load", "threshold_stage",
         "reset_pair", "pulse_inverter", "latch_nand", "bank_predriver", "cmim_array"}
 
@@ -208,36 +198,26 @@ def discharge_time(inputs, overdrive, slope):
     return (-overdrive + math.sqrt(overdrive ** 2 + 2 * slope * charge)) / slope
 
 
-def test_delay_with_the_stage_response(schematic_delay, hand_inputs):
+def stage_estimate(inputs, overdrive, slope, folder):
+    """Hand delay from an overdrive at the start: x's discharge to its trip point, then the threshold stage's
+    response at the rate that the discharge reaches there. Returns both parts and that rate."""
+    discharge = discharge_time(inputs, overdrive, slope)
+    rate = 2 * inputs["gm"] * (overdrive + slope * discharge) / inputs["c_x"]
+    return discharge, stage_response(rate, folder), rate
+
+
+# The delay's crossing starts with the static offset as overdrive, because the static trip lies below the
+# level. The saturated conversion's ramp starts 30 mV above the level when the reset ends. At tt x falls in
+# 834 ps and 561 ps and the stage answers in 390 ps and 373 ps, 1224 ps against 1482 ps and 934 ps against
+# 1269 ps.
+@pytest.mark.parametrize("figure, above, low", [("delay_hi_ps", 0.0, 0.7), ("saturated_delay_hi_ps", 30e-3, 0.6)])
+def test_delay_with_the_stage_response(schematic_delay, hand_inputs, figure, above, low):
     slope = schematic_delay["slope_mv_per_ns"] * 1e6
-
-    # the static trip lies below the level, so x already has that much overdrive at the crossing
-    overdrive = -hand_inputs["offset"]
-    discharge = discharge_time(hand_inputs, overdrive, slope)
-    rate = 2 * hand_inputs["gm"] * (overdrive + slope * discharge) / hand_inputs["c_x"]
-    response = stage_response(rate, hand_inputs["folder"] / "stage")
+    discharge, response, rate = stage_estimate(hand_inputs, above - hand_inputs["offset"], slope,
+                                               hand_inputs["folder"] / figure)
     estimate = discharge + response
-
-    # at tt x falls in 834 ps and the stage answers in 388 ps at 0.92 V/ns, 1222 ps against 1482 ps
-    simulated = schematic_delay["delay_hi_ps"] * 1e-12
-    assert 0.7 < estimate / simulated < 1.4, (f"hand {estimate * 1e12:.0f} ps (x {discharge * 1e12:.0f} ps, stage "
-                                              f"{response * 1e12:.0f} ps at {rate * 1e-9:.2f} V/ns), bench "
-                                              f"{simulated * 1e12:.0f} ps")
-
-
-def test_saturated_delay_with_the_stage_response(schematic_delay, hand_inputs):
-    slope = schematic_delay["slope_mv_per_ns"] * 1e6
-
-    # the saturated conversion's ramp starts 30 mV above the level when the reset ends
-    overdrive = 30e-3 - hand_inputs["offset"]
-    discharge = discharge_time(hand_inputs, overdrive, slope)
-    rate = 2 * hand_inputs["gm"] * (overdrive + slope * discharge) / hand_inputs["c_x"]
-    response = stage_response(rate, hand_inputs["folder"] / "saturated_stage")
-    estimate = discharge + response
-
-    # at tt x falls in 561 ps and the stage answers in about 380 ps at 1.0 V/ns, about 0.94 ns against 1.27 ns
-    simulated = schematic_delay["saturated_delay_hi_ps"] * 1e-12
-    assert 0.6 < estimate / simulated < 1.4, (f"hand {estimate * 1e12:.0f} ps (x {discharge * 1e12:.0f} ps, stage "
+    simulated = schematic_delay[figure] * 1e-12
+    assert low < estimate / simulated < 1.4, (f"hand {estimate * 1e12:.0f} ps (x {discharge * 1e12:.0f} ps, stage "
                                               f"{response * 1e12:.0f} ps at {rate * 1e-9:.2f} V/ns), bench "
                                               f"{simulated * 1e12:.0f} ps")
 

@@ -3,11 +3,11 @@ from pathlib import Path
 import pytest
 
 from gibladder import ramps, sim
+from gibladder.cell import hierarchy
 from gibladder.library import lookup
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("sample_ramp", "source_follower", "sample_switch", "cmim_array", "ramp_mirror", "cmim_decoupler",
-         "inverter_tap", "trim_switch", "boost_switch")
+CELLS = hierarchy("sample_ramp")
 VDD = 1.2
 
 

@@ -6,7 +6,7 @@ from ..layout import box, pin
 from ..primitives.diff_pair import DiffPair
 from ..primitives.mirror_array import MirrorArray
 from ..primitives.stack import ROW
-from ..rows import PAD, Row, leaf, place_instances, snap, stack
+from ..rows import LINE, PAD, Row, Wiring, leaf, place_instances, snap
 from .sample_ramp import centre_y, frame, one_box
 
 # FLOORPLAN, um
@@ -16,8 +16,6 @@ ARRAYS_X = 25.0                 # left edge of the bias mirror, the pair and the
 ARRAY_GAP = 1.0                 # between the bias mirror and the pair, and between the pair and the load
 SPINE = (0.2, 0.8)              # VSS spine up the left edge to the decoupler's BOT bus
 EDGE = 1.4                      # load mirror to the right edge, for the VDD spine
-LINE = 0.15                     # half width of a Metal3 or Metal4 line
-PATCH = 0.26                    # half height of a via pad passed through, for the area rule
 FINGER = 0.25                   # half width of a Metal1 finger from a ring or rail to a strap
 
 # ROUTES: Metal4 levels and columns, um from the block origin
@@ -100,7 +98,8 @@ class Comparator(Composite):
         origin["XD"] = (ARRAYS_X, latch_y)
         width = snap(origin["XL"][0] + size["comparator_load"][0] + EDGE)
         height = snap(latch_y + ROW + 0.4 + STRAP)
-        return Floorplan(cells, size, ports, origin, width, height)
+        return Floorplan(cells, size, ports, origin, width, height,
+                         {name: cell for name, cell, _ in self.netlist()})
 
     def draw(self, layout):
         top = layout.create_cell(self.name)
@@ -134,39 +133,22 @@ class Floorplan:
     origin: dict
     width: float
     height: float
+    placed: dict                # instance to its cell
 
     def at(self, instance, port):
-        cell = {"XB": "comparator_bias", "XP": "comparator_pair", "XL": "comparator_load", "XC": "cmim_array",
-                "XD": "threshold_latch"}[instance]
-        x0, y0, x1, y1 = self.ports[cell][port]
+        x0, y0, x1, y1 = self.ports[self.placed[instance]][port]
         x, y = self.origin[instance]
         return (x0 + x, y0 + y, x1 + x, y1 + y)
 
     def frame_of(self, instance):
-        cell = {"XB": "comparator_bias", "XP": "comparator_pair", "XL": "comparator_load", "XC": "cmim_array",
-                "XD": "threshold_latch"}[instance]
+        width, height = self.size[self.placed[instance]]
         x, y = self.origin[instance]
-        return (x, y, x + self.size[cell][0], y + self.size[cell][1])
+        return (x, y, x + width, y + height)
 
 
-class Router:
+class Router(Wiring):
     """The block's wiring: Metal3 straps and spines for the supplies, Metal4 levels and columns between the
     arrays' Metal3 straps and the latch row's Metal3 tracks."""
-
-    def __init__(self, top, plan):
-        self.top = top
-        self.plan = plan
-
-    def stack(self, x, y, metals):
-        stack(self.top, x, y, metals, (PAD[0], PATCH))
-
-    def vertical(self, layer, x, y0, y1, half=LINE):
-        low, high = sorted((y0, y1))
-        box(self.top, layer, x - half, low - PAD[1], x + half, high + PAD[1])
-
-    def horizontal(self, layer, y, x0, x1, half=LINE):
-        low, high = sorted((x0, x1))
-        box(self.top, layer, low - PAD[0], y - half, high + PAD[0], y + half)
 
     def strap_x(self, instance, port):
         shape = self.plan.at(instance, port)
@@ -239,14 +221,14 @@ class Router:
         box(top, kit.METAL3, output[0], output[3] - 0.2, output[2], TAIL_LEVEL + 0.2)
         self.stack(tail_x, TAIL_LEVEL, ("Metal3", "Metal4"))
         self.stack(out_x, TAIL_LEVEL, ("Metal3", "Metal4"))
-        self.horizontal(kit.METAL4, TAIL_LEVEL, tail_x, out_x)
+        self.horizontal(kit.METAL4, TAIL_LEVEL, tail_x, out_x, half=LINE)
 
         # DP and X across to the load, X also up to the latch row
         for level, pair_port, load_port in ((DP_LEVEL, "DP", "REF"), (X_LEVEL, "DN", "OUT0")):
             xs = [self.strap_x("XP", pair_port), self.strap_x("XL", load_port)]
             for x in xs:
                 self.stack(x, level, ("Metal3", "Metal4"))
-            self.horizontal(kit.METAL4, level, X_COLUMN if pair_port == "DN" else xs[0], xs[1])
+            self.horizontal(kit.METAL4, level, X_COLUMN if pair_port == "DN" else xs[0], xs[1], half=LINE)
         target = plan.at("XD", "X")
         self.stack(X_COLUMN, centre_y(target), ("Metal3", "Metal4"))
         self.vertical(kit.METAL4, X_COLUMN, X_LEVEL, centre_y(target))
@@ -255,7 +237,7 @@ class Router:
         for level, port in ((INP_LEVEL, "INP"), (INN_LEVEL, "INN")):
             x = self.strap_x("XP", port)
             self.stack(x, level, ("Metal3", "Metal4"))
-            self.horizontal(kit.METAL4, level, x, plan.width - PAD[0])
+            self.horizontal(kit.METAL4, level, x, plan.width - PAD[0], half=LINE)
             pin(top, "Metal4", port, plan.width - 1.0, level - LINE, plan.width, level + LINE)
 
     # LATCH ROW PORTS: RST_B and OUT up to the top edge

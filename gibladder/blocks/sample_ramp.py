@@ -5,7 +5,7 @@ from ..cell import Composite, count, lookup, register
 from ..layout import DBU, bounds, box, pin, region
 from ..lef import pins as pin_boxes
 from ..primitives.mirror_array import MirrorArray
-from ..rows import PAD, leaf, place_instances, snap, stack
+from ..rows import LINE, PAD, Wiring, leaf, place_instances, snap
 
 GAIN_BITS = 4
 
@@ -38,8 +38,6 @@ SAMPLE_RAMP_FREE = 2.00         # RAMP drop of a switch with no trim switch unde
 SAMPLE_RAMP_FIRST = 2.90        # the same for the first switch, away from the FS drop under it
 T_TRACKS = (2.90, 3.35, 3.80, 4.25)     # Metal4 lines of T0 to T3 in the trim row, under GB
 TB_TRACK = 5.60                 # TB in the trim row, over GB
-LINE = 0.15                     # half width of a Metal3 or Metal4 line
-PATCH = 0.26                    # half height of a via pad passed through, for the 0.144 um2 area rule
 
 
 @dataclass(frozen=True)
@@ -207,26 +205,10 @@ class Floorplan:
         return self.row_top - self.size["boost_switch"][1]
 
 
-class Router:
+class Router(Wiring):
     """The block's wiring, by net group."""
 
-    def __init__(self, top, plan):
-        self.top = top
-        self.plan = plan
-        self.layout = top.layout()
-
     # PRIMITIVES
-    def stack(self, x, y, metals):
-        stack(self.top, x, y, metals, (PAD[0], PATCH))
-
-    def vertical(self, layer, x, y0, y1, half=LINE):
-        low, high = sorted((y0, y1))
-        box(self.top, layer, x - half, low - PAD[1], x + half, high + PAD[1])
-
-    def horizontal(self, layer, y, x0, x1, half=0.10):
-        low, high = sorted((x0, x1))
-        box(self.top, layer, low - PAD[0], y - half, high + PAD[0], y + half)
-
     def landing(self, x, y):
         """A Via1 on a thin Metal1 pin, with Metal1 around it for the via's enclosure."""
         box(self.top, kit.METAL1, x - PAD[0], y - 0.12, x + PAD[0], y + 0.12)

@@ -4,6 +4,7 @@ from .. import kit
 from ..cell import Cell, length, register
 from ..layout import box, pin
 from .inverter_tap import check_fingers
+from ..rows import PAD
 from .stack import LEFT, PAD_OFFSET, Stack
 
 # GAP BANDS, from the NMOS Activ top
@@ -21,13 +22,11 @@ FINGER_MIN = 0.3
 # Both devices have two fingers, so each drain is the middle strip. The two drain vias sit one above the
 # other in the gap, and only a difference in length sets the strips far enough apart.
 FINGERS = 2
-DRAIN_SPACE = 0.35
 LENGTH_STEP_MIN = 0.35
 RIGHT_MARGIN = 0.57
 PIN_LENGTH = 0.50
 BAR_LENGTH = 0.72               # Metal2 area rule at the bar's 0.2 um height
-PAD_CLEAR = 0.355               # Metal2 space and half a stub
-STUB_HALF = 0.145
+PAD_CLEAR = kit.METAL2_SPACE + PAD[0]   # a row stub's half width and its space
 
 
 @dataclass(frozen=True)
@@ -42,10 +41,14 @@ class DevicePair(Cell):
 
     ports = ("GN", "DN", "GP", "DP", "VDD", "VSS")
     directions = {"GN": "INPUT", "GP": "INPUT"}
+    drain_nets = ("DN", "DP")
 
     def check(self):
         for kind in ("nmos", "pmos"):
             check_fingers(f"{kind}_width", str(FINGERS), getattr(self, f"{kind}_width"), FINGERS)
+        self.check_lengths()
+
+    def check_lengths(self):
         step = abs(self.nmos_length - self.pmos_length)
         if step < LENGTH_STEP_MIN - 1e-9:
             raise ValueError(f"nmos_length = {self.nmos_length:g} um and pmos_length = {self.pmos_length:g} um "
@@ -55,8 +58,10 @@ class DevicePair(Cell):
     def spice(self):
         return "\n".join([
             f".subckt {self.name} {' '.join(self.ports)}",
-            f"XMN DN GN VSS VSS {kit.NMOS} w={self.nmos_width:g}u l={self.nmos_length:g}u ng={FINGERS}",
-            f"XMP DP GP VDD VDD {kit.PMOS} w={self.pmos_width:g}u l={self.pmos_length:g}u ng={FINGERS}",
+            f"XMN {self.drain_nets[0]} GN VSS VSS {kit.NMOS} w={self.nmos_width:g}u l={self.nmos_length:g}u "
+            f"ng={FINGERS}",
+            f"XMP {self.drain_nets[1]} GP VDD VDD {kit.PMOS} w={self.pmos_width:g}u l={self.pmos_length:g}u "
+            f"ng={FINGERS}",
             ".ends", ""])
 
     def draw(self, layout):
@@ -78,9 +83,7 @@ class DevicePair(Cell):
         pin(top, "Metal1", "GN", *gate_n)
         pin(top, "Metal1", "GP", *gate_p)
 
-        pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
-        pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
-        box(top, kit.PR_BOUNDARY, 0, 0, stack.width, stack.height)
+        stack.frame()
         return top
 
     def drains(self, top, stack):
@@ -89,9 +92,6 @@ class DevicePair(Cell):
         nmos, pmos = stack.nmos, stack.pmos
         n_strip, p_strip = nmos.strips[1], pmos.strips[1]
         n_x, p_x = sum(n_strip) / 2, sum(p_strip) / 2
-        if abs(n_x - p_x) < DRAIN_SPACE - 1e-9:
-            raise ValueError(f"{self.name}: the NMOS and PMOS drains are {abs(n_x - p_x):.3f} um apart, under "
-                             f"{DRAIN_SPACE} um; give the devices lengths further apart")
         n_y, p_y = sum(stack.gap(*DN_BAR)) / 2, sum(stack.gap(*DP_BAR)) / 2
         stack.strip_to(nmos, 1, n_y)
         stack.strip_to(pmos, 1, p_y)
@@ -101,7 +101,7 @@ class DevicePair(Cell):
         edge = kit.METAL2_SPACE / 2 + 0.01
         n_start = max(edge, n_strip[1] + 0.05 - BAR_LENGTH)
         n_end = max(n_strip[1] + 0.05, n_start + BAR_LENGTH)
-        p_end = LEFT + stack.activ_span + PAD_OFFSET - PAD_CLEAR - STUB_HALF
+        p_end = LEFT + stack.activ_span + PAD_OFFSET - PAD_CLEAR - PAD[0]
         if p_end - PIN_LENGTH / 2 - n_end < PAD_CLEAR - 1e-9 or p_end < p_strip[1] + 0.05:
             raise ValueError(f"{self.name}: no room for the DP pin between the DN bar and the GP pad")
         low, high = stack.gap(*DN_BAR)
@@ -120,14 +120,10 @@ class SplitInverter(DevicePair):
 
     ports = ("GN", "GP", "OUT", "VDD", "VSS")
     directions = {"GN": "INPUT", "GP": "INPUT", "OUT": "OUTPUT"}
+    drain_nets = ("OUT", "OUT")
 
-    def spice(self):
-        return super().spice().replace(f"{self.name} GN DN GP DP", f"{self.name} GN GP OUT").replace(
-            "XMN DN ", "XMN OUT ").replace("XMP DP ", "XMP OUT ")
-
-    def check(self):
-        for kind in ("nmos", "pmos"):
-            check_fingers(f"{kind}_width", str(FINGERS), getattr(self, f"{kind}_width"), FINGERS)
+    def check_lengths(self):
+        """One output bar takes both drains, so the lengths may be equal."""
 
     def drains(self, top, stack):
         """Both drain strips onto one output bar across the gap."""

@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Cell, length, register
-from ..layout import box, pin
+from ..layout import pin
 from .inverter_tap import check_fingers
-from .stack import RAIL, Stack
+from .stack import Stack
 
 # GAP BANDS, from the NMOS Activ top
 NMOS_GATE_BAR = (0.10, 0.30)
@@ -85,9 +85,7 @@ class DynamicNand(Cell):
         stack.gate_to(pmos, low, high)
         pin(top, "Metal1", "PRE_B", *stack.carry_up(stack.gate_pad("right", low, high, pmos)))
 
-        pin(top, "Metal1", "VSS", 0, 0, stack.width, RAIL)
-        pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
-        box(top, kit.PR_BOUNDARY, 0, 0, stack.width, stack.height)
+        stack.frame()
         return top
 
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Cell, count, length, register
-from ..layout import box, pin
+from ..layout import pin
 from .stack import Stack
 
 # GAP BANDS, from the NMOS Activ top
@@ -67,9 +67,7 @@ class InverterTap(Cell):
         landing = stack.gate_pad("left", gate_low, gate_high, longer)
         pin(top, "Metal1", "IN", *landing)
 
-        pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
-        pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
-        box(top, kit.PR_BOUNDARY, 0, 0, stack.width, stack.height)
+        stack.frame()
         return top
 
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Cell, length, register
-from ..layout import box, pin
+from ..layout import pin
 from .stack import Stack
 
 # GAP BANDS, from the NMOS Activ top
@@ -86,9 +86,7 @@ class Nand2(Cell):
         pin(top, "Metal1", "A", *stack.gate_pad("left", gate_low, gate_high, a_device, finger=0))
         pin(top, "Metal1", "B", *stack.gate_pad("right", gate_low, gate_high, b_device, finger=1, drop=B_DROP))
 
-        pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
-        pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
-        box(top, kit.PR_BOUNDARY, 0, 0, stack.width, stack.height)
+        stack.frame()
         return top
 
 

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from .. import kit
-from ..layout import DBU, box, bounds, pcell, place, region, um
+from ..layout import DBU, box, bounds, pcell, pin, place, region, um
 
 RAIL = 0.40
 PTAP = 0.30
@@ -110,6 +110,12 @@ class Stack:
         self.vdd_rail = (tie_y + (NTAP - RAIL) / 2, tie_y + (NTAP + RAIL) / 2)
         box(self.top, kit.METAL1, 0, self.vdd_rail[0], self.width, self.vdd_rail[1])
         box(self.top, kit.NWELL, 0, self.gap_base + WELL_EDGE, self.width, self.height)
+
+    def frame(self):
+        """The supply pins on the rails and the cell's boundary."""
+        pin(self.top, "Metal1", "VSS", 0, 0, self.width, RAIL)
+        pin(self.top, "Metal1", "VDD", 0, self.vdd_rail[0], self.width, self.vdd_rail[1])
+        box(self.top, kit.PR_BOUNDARY, 0, 0, self.width, self.height)
 
     def gap(self, low, high):
         """A y band inside the gap, given from the NMOS Activ top."""

@@ -61,9 +61,7 @@ class TransmissionGate(Cell):
         pin(top, "Metal1", "EN", *enable)
         pin(top, "Metal1", "EN_B", *enable_b)
 
-        pin(top, "Metal1", "VSS", 0, 0, stack.width, 0.40)
-        pin(top, "Metal1", "VDD", 0, stack.vdd_rail[0], stack.width, stack.vdd_rail[1])
-        box(top, kit.PR_BOUNDARY, 0, 0, stack.width, stack.height)
+        stack.frame()
         return top
 
 
