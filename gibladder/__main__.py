@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import library, sim
+from . import decoder, library, sim
 
 
 def main(argv=None):
@@ -13,10 +13,23 @@ def main(argv=None):
     widest = commands.add_parser("widest", help="figure with the largest sigma in a signoff sim mismatch summary")
     widest.add_argument("file")
     widest.add_argument("pattern", help="regular expression that the whole figure name must match")
+    decode = commands.add_parser("decode", help="code and flag of latch words, latch 15 on the left")
+    decode.add_argument("word", nargs="+")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "cells":
         print(" ".join(sorted(library.REGISTRY)))
+    elif arguments.command == "decode":
+        status = 0
+        for word in arguments.word:
+            try:
+                code, flag = decoder.decode(word)
+            except ValueError as error:
+                print(error, file=sys.stderr)
+                status = 1
+                continue
+            print(f"{word} code {code} flag {flag:d}")
+        return status
     elif arguments.command == "widest":
         try:
             name, sigma = sim.widest(arguments.file, arguments.pattern)
