@@ -11,8 +11,8 @@ latches carry 32 levels:
 - every other word raises the flag and gives code 0.
 
 Words are written with latch 15 on the left, so ``1111111111111110`` is a single zero at latch 0 and
-decodes to 1. Latch 15 sees the earliest reference pulse, so a high input clears latches near the left
-end. The decoder is not part of the macro. It is used by the time-domain model and the benches.
+decodes to 1. Latch 15 sees the earliest reference pulse, so a high input discharges latches near the left
+end. The decoder is not part of the macro. It serves the time-domain model and the benches.
 
 Views
 -----

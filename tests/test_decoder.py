@@ -190,6 +190,29 @@ def test_failed_compile_fails(tmp_path):
         run_icarus(tmp_path / "build", verilog=tmp_path)
 
 
+def test_icarus_unknown_bit_gives_unknown_code(tmp_path):
+    bench = tmp_path / "decoder_x_tb.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module decoder_x_tb;
+    reg  [15:0] word;
+    wire [4:0]  code;
+    wire        flag;
+    decoder dut (.word(word), .code(code), .flag(flag));
+    initial begin
+        word = 16'b1111111x11111111;
+        #1 $display("%b %b %b", word, code, flag);
+        word = 16'b111111111111111z;
+        #1 $display("%b %b %b", word, code, flag);
+    end
+endmodule
+""")
+    program = tmp_path / "decoder_x_tb.vvp"
+    subprocess.run(["iverilog", "-g2005", "-o", str(program), str(ROOT / "verilog" / "decoder.v"), str(bench)],
+                   check=True)
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True)
+    assert ran.stdout.splitlines() == ["1111111x11111111 xxxxx x", "111111111111111z xxxxx x"]
+
+
 # COMPARISONS
 def test_differences_in_both_orders(every_word):
     changed = list(every_word)
