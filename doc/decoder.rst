@@ -17,15 +17,15 @@ end. The decoder is not part of the macro. It serves the time-domain model and t
 Views
 -----
 
-===================================  ==========================================================================
-view                                 contents
-===================================  ==========================================================================
-gibladder.decoder                    ``decode`` for one word (a 16-character string or an integer with bit k
-                                     for latch k), ``decode_words`` for a numpy integer array
-verilog/decoder.v                    behavioural module, ``word[15:0]`` in, ``code[4:0]`` and ``flag`` out
-verilog/decoder_tb.v                 Icarus testbench that prints every word with its code and flag
-``python3 -m gibladder decode W...``  code and flag of each word given on the command line
-===================================  ==========================================================================
+========================================  ==========================================================================
+view                                      contents
+========================================  ==========================================================================
+gibladder.decoder                         ``decode`` for one word (a 16-character string or an integer with bit k
+                                          for latch k), ``decode_words`` for a numpy integer array
+verilog/decoder.v                         behavioural module, ``word[15:0]`` in, ``code[4:0]`` and ``flag`` out
+verilog/decoder_tb.v                      Icarus testbench that prints every word with its code and flag
+``python3 -m gibladder decode W...``      code and flag of each word given on the command line
+========================================  ==========================================================================
 
 A string of another length or with characters other than 0 and 1, or an integer outside 0 to 65535,
 raises ValueError, and any other type raises TypeError. The Verilog module gives an unknown code and flag
