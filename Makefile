@@ -8,8 +8,8 @@ CELLS := $(shell $(PYTHON) -m gibladder cells)
 BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses latch_words latch_delta latch_ladder \
 	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset
 MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset
-CHECKS := gibladder/layout_check.py gibladder/decoder.py gibladder/decoder_check.py
-SOURCES := $(filter-out $(CHECKS),$(wildcard gibladder/*.py gibladder/*/*.py))
+NOT_DRAWN := gibladder/layout_check.py gibladder/decoder.py gibladder/decoder_check.py  # no view depends on them
+SOURCES := $(filter-out $(NOT_DRAWN),$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -100,7 +100,7 @@ def unflagged(found):
         return []
     missing = sorted(set(range(CODES)) - set(codes))
     repeated = sorted({code for code in codes if codes.count(code) > 1})
-    return [f"{len(codes)} words decode without the flag, not {CODES}; "
+    return [f"{len(codes)} words decode without the flag; "
             f"codes missing {missing or 'none'}, codes repeated {repeated or 'none'}"]
 
 

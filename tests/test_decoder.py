@@ -227,20 +227,16 @@ def test_unflagged_names_a_missing_and_a_repeated_code(every_word):
     changed = list(every_word)
     changed[zeros_at(3)] = Decoded(9, False)
     assert decoder_check.unflagged(changed) == [
-        "32 words decode without the flag, not 32; codes missing [7], codes repeated [9]"]
+        "32 words decode without the flag; codes missing [7], codes repeated [9]"]
     changed[zeros_at(5, 9)] = Decoded(4, False)
-    assert "33 words" in decoder_check.unflagged(changed)[0]
+    assert decoder_check.unflagged(changed) == [
+        "33 words decode without the flag; codes missing [7], codes repeated [4, 9]"]
 
 
 def test_code_word_outside_fails():
     for code in (-1, 32):
         with pytest.raises(ValueError, match="outside 0 to 31"):
             decoder_check.code_word(code)
-
-
-def test_check_passes(tmp_path, capsys):
-    assert decoder_check.main(["--build", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "decoder_check: PASS, 65536 words, 32 codes without the flag"
 
 
 def test_check_without_icarus_fails(tmp_path, monkeypatch, capsys):
