@@ -6,8 +6,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
 BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses latch_words latch_delta latch_ladder \
-	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset
-MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset
+	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset \
+	offset_sweep offset_steps offset_kick
+MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset offset_sweep offset_steps
 NOT_DRAWN := gibladder/layout_check.py gibladder/decoder.py gibladder/decoder_check.py  # no view depends on them
 SOURCES := $(filter-out $(NOT_DRAWN),$(wildcard gibladder/*.py gibladder/*/*.py))
 

@@ -711,3 +711,138 @@ netlist and holds two hand figures:
   follows the common mode, 5.74 mV, held within 0.7 to 1.4.
 
 The restore time, the ramp kick and the edge shift have no such check yet.
+
+offset_trim
+-----------
+
+The offset trim sets Vref, the level at which the ramp's crossing ends each conversion, so one OFFSET word
+moves every transition together. An rppd string runs from VDD to VSS, and OFFSET[3:0] connects one of its
+16 taps to VREF through a transmission gate. A 1.45 pF MIM decoupler holds VREF against the comparator's
+kick. The inputs are static and the string draws the block's only DC current.
+
+=========  =========  ======================================================================
+port       direction  function
+=========  =========  ======================================================================
+OFFSET[3]  input      tap select, most significant bit (Metal4, top edge)
+OFFSET[2]  input      tap select (Metal4, top edge)
+OFFSET[1]  input      tap select (Metal4, top edge)
+OFFSET[0]  input      tap select, least significant bit (Metal4, top edge)
+VREF       output     the selected tap, to the comparator's INP (Metal3 bus along the bottom edge)
+VDD        supply     Metal3 strap along the top edge
+VSS        ground     Metal3 pin at the left end of the VSS bus through the block
+=========  =========  ======================================================================
+
+Word w selects tap w, and tap k sits at (45 + k) / 74 of VDD, so the words span 0.608 to 0.811 of VDD in
+steps of VDD / 74 (16.2 mV at 1.2 V). At ss the top word leaves 1.08 V x 14 / 74 = 0.204 V for the ramp
+mirror. The span moves with the string's bottom and top counts, which the sizing code will set from the
+characterised V_S&R.
+
+==================  ===============================================================  ===============
+part                devices                                                          cell
+==================  ===============================================================  ===============
+string              74 rppd segments of 1 um by 2.8 um, 789 ohm each, 58.4 kOhm      vref_string
+tap switches        16 transmission gates, NMOS 1 um and PMOS 2 um, both at 0.5 um   vref_switch
+select              4 input inverters, column lines P0 to P3 from OFFSET[1:0], row   nand2,
+                    lines Q0 to Q3 from OFFSET[3:2], one NAND and inverter per tap   inverter_tap
+decoupler           six 18.6 um by 8.6 um cap_cmim units, 1.45 pF                    vref_decoupler
+==================  ===============================================================  ===============
+
+Each tap's NAND takes its column line and its row line, and drives the switch's PMOS, and its inverter
+drives the NMOS. The switches are 0.5 um long to keep the leakage of the 15 open ones out of Vref at ss
+and 125 C. They carry no DC current, so their resistance only adds to the string's source resistance at
+the tap, about 12 kOhm at word 8. The decoupler was sized in a scratch run that was not kept, of the
+schematic comparator at tt behind an ideal 13 kOhm source, in which 1 pF left 0.5 mV at a crossing and
+0.5 pF almost 1 mV. The 1.45 pF keeps room for the extracted comparator's larger kick and for ff.
+
+Layout
+~~~~~~
+
+The decoupler takes the bottom of the block, with its TOP bus along the bottom edge as VREF and its BOT bus
+across the block as VSS. The string stands on that bus at the left, its ring on the bus, with TOP reaching
+the VDD strap along the top edge. Five rows of the row template sit to its right: a head row with the input
+inverters and the column decode just over the VSS bus, then one row for each group of four taps, taps 12 to
+15 lowest. Every row keeps its own rails and is not mirrored, with 0.5 um between rows, so that no n-well
+meets the next row's substrate ties. Each slice row holds, per tap, a NAND, an inverter and the tap's switch,
+with the row line's NAND and inverter at its right end. The column lines and OFFSET[1:0] leave the rows to the
+left and the row-select inputs and VREF to the right, each on its own Metal3 track, and Metal4 columns in the
+two gaps join the rows. Each tap leaves the string on Metal5 and drops on a Metal4 riser to its switch's A
+track, and the risers of the four rows are shifted apart so that none share a position. The rows' rails
+reach a VSS and a VDD Metal2 line at the right edge. The block is 68.9 um by 56.6 um (3,902 um2), is
+extracted with wire resistance, and passes drc, lvs, pex, lef and rebuilt. It holds no mirror array or
+differential pair, so the layout check has nothing in it to check.
+
+Figures
+~~~~~~~
+
+Two benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
+signoff 1.6c, at commit COMMIT).
+
+- offset_sweep (benches/offset_trim_sweep.sp) takes one operating point per word, with the OFFSET inputs at
+  0 or VDD, and reports each word's Vref over VDD, the smallest and largest step between neighbouring
+  words, whether every step rises, VDD less Vref at word 15 and the supply power. offset_steps reads the
+  same deck and reports every step, for the mismatch run.
+- offset_kick (benches/offset_trim_kick.sp) feeds the extracted comparator's INP from the block at word 8,
+  with a ramp made as sample_ramp makes it (856 fF charged at the corner's slope, the sampling window as
+  the reset). Five conversions run 12.5 ns apart, the ramps starting 5, 0.3, 2, 0.3 and 5 ns before the
+  crossing. The Vref error is Vref less its value at the operating point, taken where the ramp crosses it
+  in conversions 2 to 5, after a decision of the comparator. The peak is the largest such difference
+  over those conversions.
+
+=====================================  ==============  ==============  ==============  ==================
+figure                                 tt              ss              ff              target
+=====================================  ==============  ==============  ==============  ==================
+Vref at word 0, word 15 (VDD)          0.6080, 0.8106  0.6081, 0.8106  0.6080, 0.8105
+Vref at word 0, word 15 (V)            0.7296, 0.9727  0.6567, 0.8755  0.8026, 1.0699
+smallest, largest step (mV)            16.200, 16.206  14.579, 14.584  17.818, 17.825  at most 20 (row)
+monotonic                              1               1               1               1 (row)
+VDD less Vref at word 15 (mV)          227.3           204.5           250.1           at least 180 (row)
+string power (uW)                      24.59           18.06           32.84           24 (plan, tt)
+Vref error at a crossing (mV)          0.123           0.106           0.164           at most 1 (row)
+Vref kick peak (mV)                    2.35            1.75            3.11
+=====================================  ==============  ==============  ==============  ==================
+
+The four targets are held as specification rows with cell = "offset_trim" (offset_monotonic, offset_step,
+offset_headroom and offset_kick_error), so CI measures them at every corner. The extracted wiring lowers the
+top word's ratio by 0.0002 (0.3 mV) against the segment count, and the steps stay within 7 uV of each other.
+At ss words 0 to 6 lie below 0.75 V, the floor of the comparator's NMOS pair, so at ss only the upper nine
+words serve the comparator as built. The kick is largest when the ramp node is reset and when the comparator
+decides, and it decays with a time constant of about 17 ns (the tap's source resistance times the
+decoupler). At the next crossing the two kicks, of opposite sign, leave a twentieth of the peak or less.
+
+With 40 mismatch samples at tt (``signoff sim signoff/pulse_adc.toml offset_sweep --corner tt --samples 40``
+and the same for offset_steps, at commit COMMIT), the tap ratios have sigmas of 448 ppm (word 15) to 588 ppm
+(word 0) of VDD, 0.54 mV to 0.71 mV at 1.2 V, and the steps have sigmas of 0.13 mV to 0.19 mV, about 1 % of a
+step. Every sample is monotonic, with steps from 15.66 mV to 16.76 mV, and VDD less Vref at word 15 ranges
+from 225.9 mV to 228.6 mV.
+
+Checks
+~~~~~~
+
+tests/test_trims.py runs the measurement code on synthetic files: a missing, repeated, fractional or
+unknown word, a word never run, a falling step (which reports monotonic = 0 and names the words, exiting 0
+so that the row fails on its figure), unequal steps with the smallest and the largest first and last, a
+supply that moves, a supply current that is not positive, and garbled, truncated and missing files. For the
+kick it adds the wrong number of resets, a ramp that never crosses or starts above Vref, no decision before
+a judged crossing and a reference level that moves. tests/test_offset_trim.py holds these figures:
+
+- The select logic of the netlist evaluated as gates, apart from any simulation: each of the 16 words turns
+  on its own tap's switch alone, with the two gates of every switch in opposite senses, and the taps reach
+  the string in order.
+- The sweep on the schematic at tt against the segment counts: word 3 at 48 / 74 of VDD and step 7 at VDD / 74,
+  each within 0.5 %. A segment more or less below a tap moves it by 1.35 % of VDD, and a reversed word order
+  puts word 3 on tap 12.
+- The string's power against VDD^2 / (74 R), with R = 789.37 ohm from a second run of one segment as the
+  string draws it, 24.652 uW against 24.657 uW, within 2 %.
+- The kick bench on the schematic at tt, with its decoupler and with a second one added: the peak falls to
+  about half (0.51, held within 0.4 to 0.65), and the error at the crossings falls too (held below 0.7).
+  The error need not scale as one over the capacitance, because it is what is left of two kicks of opposite
+  sign.
+
+A planted fault, offset_column_swap (tests/faults/offset_column_swap.patch), swaps the two bits of the column
+decode, so words 1 and 2 exchange taps, and so do 5 and 6, 9 and 10, and 13 and 14. The schematic and the
+layout change together, so lvs passes. signoff's fault check runs the select logic's gate test on the
+patched copy, which must fail at word 1. The offset_monotonic row catches it too: entered as a spec fault,
+it read 0 at all three corners (``signoff run signoff/pulse_adc.toml --only faults``, at the same tree as the
+figures above). That entry is not kept, because a spec fault first runs the whole specification on the clean
+copy, which took 25 minutes on eight cores. A unit test applies the patch to a copy and confirms the
+exchanged taps.

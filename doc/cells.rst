@@ -113,9 +113,9 @@ ff       2394          1270
 =======  ============  ============
 
 The peak lies near 0.5 V, where the NMOS has lost most of its overdrive to its threshold and body effect
-and the PMOS has not yet gained much. This size suits the Vref tap select of the offset trim, which carries
-no current. It is too small for the sampling gate. With the 400 fF sampling capacitor, 12.5 kOhm at ss
-gives a time constant of 5 ns against a 3.1 ns sampling window, so the sampling instance needs about ten
+and the PMOS has not yet gained much. The offset trim's tap select, which carries no current, uses this
+size at a 0.5 um channel (vref_switch) to keep its leakage low. It is too small for the sampling gate.
+With the 400 fF sampling capacitor, 12.5 kOhm at ss gives a time constant of 5 ns against a 3.1 ns sampling window, so the sampling instance needs about ten
 times the width. That size will be set in sample_ramp together with the follower boost, against the
 settling bench (missing:bench:settling in the pending list).
 
@@ -546,6 +546,24 @@ schematic within 100 ppm of its count ratio, where one segment more or less belo
 The kit's rppd mismatch draws its factors as gauss(1, 1, 1), with a mean of 1 rather than 0, and the
 segment of the second deck averages 793.0 ohm over the 40 seeds against 789.4 ohm without mismatch. A
 shift that is common to every segment moves no ratio.
+
+Offset trim sizes
+-----------------
+
+Three more sizes serve offset_trim. Each passes drc, lvs, pex and lef on its own, and none is characterised
+apart from the block.
+
+===============  ===============================================================================
+cell             size and use
+===============  ===============================================================================
+vref_string      rppd_string with 45 segments below TAP0 and 14 above TAP15, 74 in all, so the
+                 taps span 0.608 to 0.811 of the string; 24.0 um by 34.0 um
+vref_switch      transmission_gate, NMOS 1 um and PMOS 2 um in two fingers, both 0.5 um long against
+                 leakage, because it carries no current; 3.2 um wide
+vref_decoupler   cmim_array of six 18.6 um by 8.6 um units in two rows, 1452.7 fF from the unit
+                 formula above; 65.7 um by 22.2 um
+===============  ===============================================================================
+
 
 pulse_inverter and pulse_nand
 -----------------------------

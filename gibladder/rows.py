@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import kit
 from .cell import lookup
-from .layout import DBU, box, pcell, pin, place, region, to_dbu
+from .layout import DBU, bounds, box, pcell, pin, place, region, to_dbu
 from .lef import pins as pin_boxes
 from .primitives.stack import PTAP, RAIL
 
@@ -291,6 +291,21 @@ class Row:
         pin(self.top, "Metal1", "VDD", 0, vdd, width, vdd + RAIL)
         box(self.top, kit.PR_BOUNDARY, 0, 0, width, self.height)
         return width
+
+
+def frame(cell):
+    x0, y0, x1, y1 = bounds(cell, kit.PR_BOUNDARY)
+    return (x1 - x0, y1 - y0)
+
+
+def one_box(cell):
+    """Each port's first pin box, in um."""
+    return {port: tuple(value * DBU for value in (area.left, area.bottom, area.right, area.top))
+            for port, ((_, area), *_) in pin_boxes(cell).items()}
+
+
+def centre_y(shape):
+    return (shape[1] + shape[3]) / 2
 
 
 def transformed(area, transform):

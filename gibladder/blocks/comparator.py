@@ -6,8 +6,7 @@ from ..layout import box, pin
 from ..primitives.diff_pair import DiffPair
 from ..primitives.mirror_array import MirrorArray
 from ..primitives.stack import ROW
-from ..rows import LINE, PAD, Row, Wiring, leaf, place_instances, snap
-from .sample_ramp import centre_y, frame, one_box
+from ..rows import LINE, PAD, Row, Wiring, centre_y, frame, leaf, one_box, place_instances, snap
 
 # FLOORPLAN, um
 STRAP = 1.0                     # VSS strap along the bottom, VDD strap along the top

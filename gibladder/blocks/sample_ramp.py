@@ -2,10 +2,9 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..cell import Composite, count, lookup, register
-from ..layout import DBU, bounds, box, pin, region
-from ..lef import pins as pin_boxes
+from ..layout import DBU, box, pin, region
 from ..primitives.mirror_array import MirrorArray
-from ..rows import LINE, PAD, Wiring, leaf, place_instances, snap
+from ..rows import LINE, PAD, Wiring, centre_y, frame, leaf, one_box, place_instances, snap
 
 GAIN_BITS = 4
 
@@ -451,21 +450,6 @@ class Router(Wiring):
         x, y = snap(gate[2] - 0.3), snap(centre_y(gate))
         self.stack(x, y, ("Metal1", "Metal2"))
         self.exit("VIN", "Metal2", y, x)
-
-
-def frame(cell):
-    x0, y0, x1, y1 = bounds(cell, kit.PR_BOUNDARY)
-    return (x1 - x0, y1 - y0)
-
-
-def one_box(cell):
-    """Each port's first pin box, in um."""
-    return {port: tuple(value * DBU for value in (area.left, area.bottom, area.right, area.top))
-            for port, ((_, area), *_) in pin_boxes(cell).items()}
-
-
-def centre_y(shape):
-    return (shape[1] + shape[3]) / 2
 
 
 def middle(shape):
