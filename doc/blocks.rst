@@ -775,7 +775,7 @@ Figures
 ~~~~~~~
 
 Two benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
-signoff 1.6c, at commit COMMIT).
+signoff 1.6c, at commit 0f38513).
 
 - offset_sweep (benches/offset_trim_sweep.sp) takes one operating point per word, with the OFFSET inputs at
   0 or VDD, and reports each word's Vref over VDD, the smallest and largest step between neighbouring
@@ -810,7 +810,7 @@ decides, and it decays with a time constant of about 17 ns (the tap's source res
 decoupler). At the next crossing the two kicks, of opposite sign, leave a twentieth of the peak or less.
 
 With 40 mismatch samples at tt (``signoff sim signoff/pulse_adc.toml offset_sweep --corner tt --samples 40``
-and the same for offset_steps, at commit COMMIT), the tap ratios have sigmas of 448 ppm (word 15) to 588 ppm
+and the same for offset_steps, at commit 0f38513), the tap ratios have sigmas of 448 ppm (word 15) to 588 ppm
 (word 0) of VDD, 0.54 mV to 0.71 mV at 1.2 V, and the steps have sigmas of 0.13 mV to 0.19 mV, about 1 % of a
 step. Every sample is monotonic, with steps from 15.66 mV to 16.76 mV, and VDD less Vref at word 15 ranges
 from 225.9 mV to 228.6 mV.
