@@ -31,7 +31,7 @@ The Python packages pytest, klayout and numpy are installed from PyPI (`.ci/run`
 
 | folder | contents |
 | --- | --- |
-| gibladder/ | cell classes, layout helpers, the row router, LEF writer, ngspice runner, layout check, the decoder and its check, the readers of the ladder, latch bank, sample-and-ramp and comparator benches |
+| gibladder/ | cell classes, layout helpers, the row router, LEF writer, ngspice runner, layout check, the decoder and its check, the readers of the ladder, latch bank, sample-and-ramp, comparator and offset trim benches |
 | gibladder/primitives/ | inverter_tap, transmission_gate, nand2, dynamic_nand, device_pair and split_inverter on a shared row template (with the pulse, latch bank and comparator sizes), the composite rows nand_latch and dff, guard_ring, mirror_array and diff_pair on a shared common-centroid array generator, source_follower, and the passives cmim_array and rppd_string |
 | gibladder/blocks/ | reference_time_generator, the 32-stage ladder with its 16 pulse generators, latch_bank, its 16 dynamic NAND latches with their flip-flops, sample_ramp, the voltage-to-time converter with its ramp mirror and gain trim, comparator, the preamplifier with its threshold-detecting latch, and offset_trim, the 16-tap Vref string with its select and decoupler |
 | verilog/ | the behavioural decoder and its Icarus testbench |
