@@ -767,7 +767,7 @@ with the row line's NAND and inverter at its right end. The column lines and OFF
 left and the row-select inputs and VREF to the right, each on its own Metal3 track, and Metal4 columns in the
 two gaps join the rows. Each tap leaves the string on Metal5 and drops on a Metal4 riser to its switch's A
 track, and the risers of the four rows are shifted apart so that none share a position. The rows' rails
-reach a VSS and a VDD Metal2 line at the right edge. The block is 68.9 um by 56.6 um (3,902 um2), is
+reach a VSS and a VDD Metal2 line at the right edge. The block is 68.9 um by 56.5 um (3,896 um2), is
 extracted with wire resistance, and passes drc, lvs, pex, lef and rebuilt. It holds no mirror array or
 differential pair, so the layout check has nothing in it to check.
 
@@ -775,7 +775,8 @@ Figures
 ~~~~~~~
 
 Two benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
-signoff 1.6c, at commit 0f38513).
+signoff 1.6c, at commit 0f38513). The layout has changed since only where the OFFSET columns stopped
+0.1 um past the top edge.
 
 - offset_sweep (benches/offset_trim_sweep.sp) takes one operating point per word, with the OFFSET inputs at
   0 or VDD, and reports each word's Vref over VDD, the smallest and largest step between neighbouring

@@ -165,7 +165,7 @@ class OffsetTrim(Composite):
         # ports: OFFSET up to the top edge, VREF down to the decoupler's lower bus
         for bit in range(OFFSET_BITS):
             net = f"OFFSET[{bit}]"
-            wiring.vertical(kit.METAL4, column[net], ends[net][0], height)
+            wiring.vertical(kit.METAL4, column[net], ends[net][0], height - PAD[1])
             pin(top, "Metal4", net, column[net] - LINE, height - STRAP, column[net] + LINE, height)
         for net in ("P0", "P1", "P2", "P3", "OB3", "OB2"):
             wiring.vertical(kit.METAL4, column[net], *ends[net])
