@@ -835,7 +835,8 @@ a judged crossing and a reference level that moves. tests/test_offset_trim.py ho
 - The string's power against VDD^2 / (74 R), with R = 789.37 ohm from a second run of one segment as the
   string draws it, 24.652 uW against 24.657 uW, within 2 %.
 - The kick bench on the schematic at tt, with its decoupler and with a second one added: the peak falls to
-  about half (0.51, held within 0.4 to 0.65), and the error at the crossings falls too (held below 0.7).
+  about half (0.51, held within 0.4 to 0.65), and the error at the crossings falls to 0.36 (held within 0.35
+  to 0.7).
   The error need not scale as one over the capacitance, because it is what is left of two kicks of opposite
   sign.
 

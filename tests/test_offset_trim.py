@@ -88,7 +88,7 @@ def test_doubled_decoupler_about_halves_the_kick(kicks):
     peak = kicks["double"]["kick_peak_mv"] / kicks["single"]["kick_peak_mv"]
     error = kicks["double"]["kick_error_mv"] / kicks["single"]["kick_error_mv"]
     assert 0.4 < peak < 0.65, f"a second decoupler takes the kick peak to {peak:.3f} of the first"
-    assert error < 0.7, f"a second decoupler takes the kick error to {error:.3f} of the first"
+    assert 0.35 < error < 0.7, f"a second decoupler takes the kick error to {error:.3f} of the first"
 
 
 # SELECT LOGIC
