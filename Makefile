@@ -9,14 +9,15 @@ BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses la
 	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset \
 	offset_sweep offset_steps offset_kick
 MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset offset_sweep offset_steps
-NOT_DRAWN := gibladder/layout_check.py gibladder/decoder.py gibladder/decoder_check.py  # no view depends on them
+NOT_DRAWN := gibladder/layout_check.py gibladder/decoder.py gibladder/decoder_check.py gibladder/model.py \
+	gibladder/calibration.py gibladder/characterise.py gibladder/study.py  # no view depends on them
 SOURCES := $(filter-out $(NOT_DRAWN),$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views figures test clean
+.PHONY: all views figures study test clean
 all: $(SPICE) $(GDS) $(LEF)
 
 build/spice/%.spice: $(SOURCES)
@@ -39,14 +40,24 @@ views: all
 figures: all
 	@mkdir -p build/figures
 	for bench in $(BENCHES); do for corner in tt ss ff; do \
+		rm -f build/figures/$$bench-$$corner.post; \
 		signoff sim signoff/pulse_adc.toml $$bench --corner $$corner > build/figures/$$bench-$$corner.txt || exit 1; \
 		cat build/figures/$$bench-$$corner.txt; \
+		post=build/signoff/pulse_adc.sim.$$bench/spec/$$bench/$$corner/post.log; \
+		if [ -f $$post ]; then cp $$post build/figures/$$bench-$$corner.post; fi; \
 	done; done
 	for bench in $(MISMATCH_BENCHES); do \
 		signoff sim signoff/pulse_adc.toml $$bench --corner tt --samples 40 > build/figures/$$bench-mismatch.txt || exit 1; \
 		cat build/figures/$$bench-mismatch.txt; \
 	done
 	$(PYTHON) -m gibladder widest build/figures/taps-mismatch.txt 'tap_error_[0-9]+_ppm'
+	$(MAKE) study
+
+# characterisation records from the benches' post outputs that figures keeps (the summary line of signoff sim
+# shortens a long list of figures), then the model study that reads them
+study:
+	$(PYTHON) -m gibladder.characterise --figures build/figures --commit $$(git describe --always --dirty --abbrev=7)
+	$(PYTHON) -m gibladder study > doc/model_study.rst.tmp && mv doc/model_study.rst.tmp doc/model_study.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,12 @@
-* comparator delay, saturated delay, reset and power: nine conversions 12.5 ns apart, for gibladder.comparators
+* comparator delay, saturated delay, reset and power: ten conversions 12.5 ns apart, for gibladder.comparators
 * Two comparators share RST_B, one with Vref at the top of the plan's range (0.90 V) and one at the NMOS pair's
 * floor (0.75 V). Each conversion's reset is the sampling window. The ramp drops from its top to its start
 * level in the first 0.3 ns of the window, holds, and rises at the corner's slope from the end of the reset.
 * The ramps start 5, 0.3, 2, 0.3, 5, 1, 0.5 and 3 ns before the crossing, so that every length follows a
-* different one, and the ninth starts 30 mV above Vref, which gives the saturated edge.
+* different one, and the ninth starts 30 mV above Vref, which gives the saturated edge. In the tenth the
+* 0.75 V comparator's input is 0.3 V above its Vref when the reset ends, for the delay at a large overdrive.
+* The 0.90 V ramp stays at its top in that period, because 0.3 V above its own Vref would exceed the ss
+* supply, and its tenth conversion is not read.
 
 * CORNER SLOPE AND WINDOW
 * signoff gives the deck only vdd, so the corner is chosen by supply (1.08 V ss, 1.2 V tt, 1.32 V ff). The
@@ -30,7 +33,8 @@ VREFLO level_lo 0 {low}
 VR rst_b 0 pulse({vdd} 0 {start - edge / 2} {edge} {edge} {window - edge} {period})
 
 * RAMPS
-* One source makes the ramp of the 0.90 V comparator; the other is the same waveform 0.15 V lower.
+* One source makes the ramp of the 0.90 V comparator; the other is the same waveform 0.15 V lower until the
+* tenth reset, when the shift lifts it to 0.3 V above its own Vref within the first 0.3 ns.
 .param r1 = 5n
 .param r2 = 0.3n
 .param r3 = 2n
@@ -40,6 +44,7 @@ VR rst_b 0 pulse({vdd} 0 {start - edge / 2} {edge} {edge} {window - edge} {perio
 .param r7 = 0.5n
 .param r8 = 3n
 .param above = 30m
+.param far = 0.3
 VRAMP ramp_hi 0 pwl(
 + 0 {top}
 + {start + 0 * period} {top} {start + 0 * period + fall} {high - slope * r1}
@@ -60,8 +65,9 @@ VRAMP ramp_hi 0 pwl(
 + {start + 7 * period + window} {high - slope * r8} {start + 7 * period + window + (top - high) / slope + r8} {top}
 + {start + 8 * period} {top} {start + 8 * period + fall} {high + above}
 + {start + 8 * period + window} {high + above} {start + 8 * period + window + (top - high - above) / slope} {top}
++ {start + 9 * period} {top} {start + 10 * period} {top}
 + )
-VSHIFT shift 0 {low - high}
+VSHIFT shift 0 pwl(0 {low - high} {start + 9 * period} {low - high} {start + 9 * period + fall} {low + far - top})
 ESHIFT ramp_lo shift ramp_hi 0 1
 
 XHI level_hi ramp_hi rst_b ibias_hi out_hi vdd_hi 0 comparator
@@ -69,7 +75,7 @@ XLO level_lo ramp_lo rst_b ibias_lo out_lo vdd_lo 0 comparator
 CHI out_hi 0 5f
 CLO out_lo 0 5f
 
-.tran 5p {start + 9 * period}
+.tran 5p {start + 10 * period}
 
 .control
 set wr_singlescale

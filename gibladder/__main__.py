@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import decoder, library, sim
+from . import decoder, library, model, sim, study
 
 
 def main(argv=None):
@@ -15,6 +15,16 @@ def main(argv=None):
     widest.add_argument("pattern", help="regular expression that the whole figure name must match")
     decode = commands.add_parser("decode", help="code and flag of latch words, latch 15 on the left")
     decode.add_argument("word", nargs="+")
+    for name, text in (("model", "words and every figure of the time-domain model at one corner"),
+                       ("calibrate", "trim words that calibration picks at one corner, with every figure")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--corner", required=True, choices=model.CORNERS)
+        command.add_argument("--records", default=str(model.RECORDS), help="folder of the characterisation records")
+        if name == "model":
+            command.add_argument("--gain", type=int, help="GAIN word, by default the calibrated one")
+            command.add_argument("--offset", type=int, help="OFFSET word, by default the calibrated one")
+    table = commands.add_parser("study", help="the model study table, in RST")
+    table.add_argument("--records", default=str(model.RECORDS), help="folder of the characterisation records")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "cells":
@@ -30,6 +40,18 @@ def main(argv=None):
                 continue
             print(f"{word} code {code} flag {flag:d}")
         return status
+    elif arguments.command in ("model", "calibrate", "study"):
+        try:
+            found = study.records(arguments.records)
+            if arguments.command == "study":
+                print(study.table(found), end="")
+                return 0
+            gain = getattr(arguments, "gain", None)
+            offset = getattr(arguments, "offset", None)
+            print("\n".join(study.lines(study.report(found, arguments.corner, gain, offset))))
+        except ValueError as error:
+            print(f"{arguments.command}: {error}", file=sys.stderr)
+            return 1
     elif arguments.command == "widest":
         try:
             name, sigma = sim.widest(arguments.file, arguments.pattern)

@@ -13,7 +13,11 @@ SIDES = ("hi", "lo")
 DELAY_SIGNALS = ("supply", "reset_b", *(f"{kind}_{side}" for side in SIDES
                                         for kind in ("ramp", "out", "x", "level", "i")))
 KICKBACK_SIGNALS = ("supply", "reset_b", "ramp_a", "out_a", "level_a", "ramp_b", "vref_b", "out_b", "level_b")
-DELAY_RESETS = 9                # eight conversions and a saturated one
+DELAY_RESETS = 10               # eight crossings, a saturated conversion and a far one
+SATURATED = 9                   # the conversion whose ramps start 30 mV above the level
+FAR = 10                        # the conversion whose lo ramp starts 0.3 V above the level
+FAR_SIDE = "lo"
+FAR_ABOVE = 0.25                # V, the least the far ramp must stand above its level at the reset rise
 KICKBACK_RESETS = 2
 POWER_PERIOD = 5                # from the fifth reset fall to the sixth
 RESTORED = 0.9                  # of the supply, the level at which OUT and x count as restored
@@ -120,33 +124,49 @@ def mean(time, values, start, stop):
 
 # DELAY BENCH
 def comparator(time, signals, side, vdd, falls, rises, path):
-    """Delays and slopes of the eight conversions, the saturated delay, the restore times of conversions 2 to 9
-    and the power over the fifth period of one comparator, in seconds, V/s and W."""
+    """Crossing times after the reset rise, delays and slopes of the eight crossing conversions, the saturated
+    delay, the far delay (None but on the lo side), the restore times of conversions 2 to 9 and the power over
+    the fifth period of one comparator, in seconds, V/s and W."""
     ramp_name, out_name, x_name, current_name = (f"{kind}_{side}" for kind in ("ramp", "out", "x", "i"))
     ramp, out, node, current = (signals[name] for name in (ramp_name, out_name, x_name, current_name))
     level = constant(signals[f"level_{side}"], f"level_{side}", path)
     stops = [*falls[1:], math.inf]
 
-    delays, slopes, restores = [], [], []
-    saturated = None
+    lengths, delays, slopes, restores = [], [], [], []
+    saturated = far = None
     for conversion, (fall, rise, stop) in enumerate(zip(falls, rises, stops), 1):
         # RESTORE
-        if conversion > 1:
+        # The far input holds X below 90% of the supply through the tenth reset, on both sides, so that reset
+        # is left out of the restore times.
+        if 1 < conversion < FAR:
             moments = [restored(time, values, RESTORED * vdd, fall, rise, name, conversion)
                        for values, name in ((out, out_name), (node, x_name))]
             restores.append(max(moments) - fall)
 
         # SATURATED
-        if conversion == len(falls):
+        if conversion == SATURATED:
             start = at(time, ramp, rise)
             if start <= level:
                 raise ValueError(f"{label(ramp_name)} is at {start:.4f} V when RST_B rises at {rise * 1e9:.3f} ns "
-                                 f"in the last conversion, not above the level of {level:.4f} V")
+                                 f"in the saturated conversion ({conversion}), not above the level of "
+                                 f"{level:.4f} V")
             saturated = output_fall(time, out, vdd, rise, stop, out_name, conversion) - rise
+            continue
+
+        # FAR ABOVE THE LEVEL
+        if conversion == FAR:
+            if side == FAR_SIDE:
+                start = at(time, ramp, rise)
+                if start < level + FAR_ABOVE:
+                    raise ValueError(f"{label(ramp_name)} is at {start:.4f} V when RST_B rises at "
+                                     f"{rise * 1e9:.3f} ns in conversion {conversion}, less than "
+                                     f"{FAR_ABOVE * 1e3:.0f} mV above the level of {level:.4f} V")
+                far = output_fall(time, out, vdd, rise, stop, out_name, conversion) - rise
             continue
 
         # DELAY AND SLOPE
         cross, edge = decision(time, (ramp, ramp_name), level, (out, out_name), vdd, rise, stop, conversion)
+        lengths.append(cross - rise)
         delays.append(edge - cross)
         if cross + SLOPE_STEP > time[-1]:
             raise ValueError(f"the data end less than {SLOPE_STEP * 1e9:g} ns after {label(ramp_name)} crosses "
@@ -163,8 +183,8 @@ def comparator(time, signals, side, vdd, falls, rises, path):
     if drawn <= 0:
         raise ValueError(f"{label(current_name)} averages {drawn * 1e6:.3f} uA over period {POWER_PERIOD}; the "
                          f"supply current must be positive")
-    return {"delays": np.array(delays), "slopes": np.array(slopes), "saturated": saturated,
-            "restores": np.array(restores), "power": drawn * vdd}
+    return {"lengths": np.array(lengths), "delays": np.array(delays), "slopes": np.array(slopes),
+            "saturated": saturated, "far": far, "restores": np.array(restores), "power": drawn * vdd}
 
 
 def delay(path):
@@ -184,11 +204,18 @@ def delay(path):
     figures["slope_mv_per_ns"] = np.mean(found["hi"]["slopes"]) * 1e-6
     figures.update({f"saturated_delay_{side}_ps": found[side]["saturated"] * 1e12 for side in SIDES})
     figures["saturated_delay_ps"] = min(found[side]["saturated"] for side in SIDES) * 1e12
+    figures[f"saturated_far_delay_{FAR_SIDE}_ps"] = found[FAR_SIDE]["far"] * 1e12
     figures["restore_ps"] = max(found[side]["restores"].max() for side in SIDES) * 1e12
     figures["window_ps"] = windows.min() * 1e12
-    figures["reset_margin_ps"] = min((windows[1:] - found[side]["restores"]).min() for side in SIDES) * 1e12
+    figures["reset_margin_ps"] = min((windows[1:FAR - 1] - found[side]["restores"]).min() for side in SIDES) * 1e12
     figures.update({f"power_{side}_uw": found[side]["power"] * 1e6 for side in SIDES})
     figures["power_uw"] = max(found[side]["power"] for side in SIDES) * 1e6
+
+    # every crossing conversion
+    for side in SIDES:
+        for conversion, (length, lag) in enumerate(zip(found[side]["lengths"], found[side]["delays"]), 1):
+            figures[f"length_{side}_{conversion}_ns"] = length * 1e9
+            figures[f"delay_{side}_{conversion}_ps"] = lag * 1e12
     return {name: float(value) for name, value in figures.items()}
 
 

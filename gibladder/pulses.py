@@ -12,8 +12,9 @@ SIGNALS = (CLOCK, *(f"ref{tap}" for tap in TAPS))
 FILE_NAME = "ref_pulses.txt"
 FIGURES = (
     *(f"ref{tap}_start_ps" for tap in TAPS),
+    *(f"ref{tap}_width_ps" for tap in TAPS),
     "tap_delay_ps", "tap_delay_spread_ps", "tap_spacing_sd_ps",
-    "ref_width_min_ps", "ref_width_max_ps", "ref_width_sd_ps", "ref0_width_ps",
+    "ref_width_min_ps", "ref_width_max_ps", "ref_width_sd_ps",
     "ref_ratio_min", "ref_ratio_max", "ref0_ratio",
 )
 
@@ -163,6 +164,7 @@ def measure(time, signals, vdd):
                          f"and the ladder order is broken")
 
     figures = {f"ref{tap}_start_ps": start - clock_edge for tap, start in zip(TAPS, starts)}
+    figures.update({f"ref{tap}_width_ps": width for tap, width in zip(TAPS, widths)})
     inner = widths[:-1]
     figures.update(
         tap_delay_ps=tap_delay,
@@ -171,7 +173,6 @@ def measure(time, signals, vdd):
         ref_width_min_ps=inner.min(),
         ref_width_max_ps=inner.max(),
         ref_width_sd_ps=inner.std(ddof=1),
-        ref0_width_ps=widths[-1],
         ref_ratio_min=inner.min() / tap_delay,
         ref_ratio_max=inner.max() / tap_delay,
         ref0_ratio=widths[-1] / tap_delay,

@@ -230,6 +230,11 @@ def vtc(paths, slope_paths, gain_path, vdd):
     if chosen != word:
         raise ValueError(f"the input runs were taken at GAIN {word}, but GAIN {chosen} is nearest the full scale")
 
+    levels = [run["level"] for run in runs]
+    if max(levels) - min(levels) > CONSTANT:
+        raise ValueError(f"the input runs were taken at levels from {min(levels):.6f} V to {max(levels):.6f} V, "
+                         f"not at one")
+
     inputs, delays, deviations = endpoint_deviation([run["vin"] for run in runs], [run["delay"] for run in runs])
     per_volt = (delays[-1] - delays[0]) / (inputs[-1] - inputs[0])
     if per_volt >= 0:
@@ -245,12 +250,21 @@ def vtc(paths, slope_paths, gain_path, vdd):
     for gain in SLOPE_GAINS:
         figures[f"slope_gain{gain}_mv_ns"] = slopes[gain]["slope"] * 1e-6
         figures[f"vsr_gain{gain}_v"] = slopes[gain]["sampled"]
+
+    # every input, lowest first
+    for index, run in enumerate(sorted(runs, key=lambda run: run["vin"])):
+        figures[f"vin_{index}_v"] = run["vin"]
+        figures[f"vsr_{index}_v"] = run["sampled"]
+        figures[f"delay_{index}_ns"] = run["delay"] * 1e9
+        figures[f"slope_{index}_mv_ns"] = run["slope"] * 1e-6
+    figures["level_v"] = float(np.mean(levels))
     return figures
 
 
 # MEMORY
 def memory(path, vdd):
-    """Shift of the crossing time, input-referred, between a conversion after a far input and one after the same."""
+    """Shift of the crossing time, input-referred, between a conversion after a far input and one after the same,
+    at the lowest and highest input, with those inputs and the far inputs that preceded them."""
     check_supply(vdd)
     time, signals = read(path, ("vin", "time_window", "ramp", "level"), label)
     level = constant(signals["level"], "level", path)
@@ -271,15 +285,17 @@ def memory(path, vdd):
         if step < SAME_INPUT:
             after_same.setdefault(round(vin, 4), (delay, rate))
         elif step >= FAR_INPUT:
-            after_far.setdefault(round(vin, 4), (delay, rate))
+            after_far.setdefault(round(vin, 4), (delay, rate, previous[0]))
     inputs = sorted(set(after_same) | set(after_far))
     unpaired = [vin for vin in inputs if vin not in after_same or vin not in after_far]
     if len(inputs) < 2 or unpaired:
         raise ValueError(f"{path} must convert two inputs each after the same input and after a far one; "
                          f"unpaired: {', '.join(f'{vin:g} V' for vin in unpaired) or 'none'}")
     shifts = [(after_far[vin][0] - after_same[vin][0]) * after_same[vin][1] for vin in inputs]
+    low, high = inputs[0], inputs[-1]
     return {"shift_low_mv": shifts[0] * 1e3, "shift_high_mv": shifts[-1] * 1e3,
-            "shift_mv": abs(largest(np.array(shifts))) * 1e3}
+            "shift_mv": abs(largest(np.array(shifts))) * 1e3,
+            "input_low_v": low, "input_high_v": high, "far_low_v": after_far[low][2], "far_high_v": after_far[high][2]}
 
 
 # GAIN RANGE

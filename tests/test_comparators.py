@@ -18,6 +18,9 @@ SLOPES = {"hi": 0.08, "lo": 0.07}                       # V/ns
 DELAYS = {"hi": (0.150, 0.162, 0.155, 0.170, 0.151, 0.158, 0.165, 0.153),      # mean 158 ps, spread 20 ps
           "lo": (0.180, 0.185, 0.190, 0.182, 0.195, 0.181, 0.188, 0.187)}      # mean 186 ps, spread 15 ps
 SATURATED = {"hi": 0.120, "lo": 0.140}
+FAR = {"hi": 0.2, "lo": 0.3}                            # V above the level in conversion 10, hi held at its top
+FAR_DELAYS = {"hi": 0.090, "lo": 0.105}
+CONVERSIONS = 10
 RESTORES = {"hi": (0.25, 0.30), "lo": (0.27, 0.26)}     # ns after the reset fall at which OUT and x reach 90%
 CURRENTS = {"hi": (20e-6, 10e-6), "lo": (18e-6, 5e-6)}  # base and bump in period 5, A
 BUMP = 2.1                      # ns, the area of a bump over its height
@@ -59,12 +62,16 @@ def reset_wave(falls, rises, glitch=None):
     return sorted(wave)
 
 
-def ramp_wave(falls, rises, level, slope, leads, above=None, flat=()):
+def ramp_wave(falls, rises, level, slope, leads, above=None, flat=(), far=None):
     """The ramp drops to its start level in the first 0.3 ns of each reset and rises at slope from its end;
-    above, if given, is where it waits in the last reset, and a flat conversion stops 50 mV short of the level."""
+    above, if given, is where it waits in the reset after the leads, far where it waits from the next reset on,
+    and a flat conversion stops 50 mV short of the level."""
     top = level + 0.2
     wave = [(0, top)]
     for index, (fall, rise) in enumerate(zip(falls, rises)):
+        if index > len(leads):
+            wave += [(fall, wave[-1][1]), (fall + 0.3, level + far)]
+            continue
         base = level - slope * leads[index] if index < len(leads) else level + above
         wave += [(fall, wave[-1][1]), (fall + 0.3, base), (rise, base)]
         end = level - 0.05 if index in flat else top
@@ -73,14 +80,16 @@ def ramp_wave(falls, rises, level, slope, leads, above=None, flat=()):
 
 
 def comparator(falls, rises, side, leads=LEADS, delays=None, saturated=None, restores=None, silent=(), flat=(),
-               initial=1.0, above=0.03, currents=None):
+               initial=1.0, above=0.03, currents=None, far=None, far_delay=None):
     """Waveforms of one comparator, with conversions numbered from 1 as in the reader."""
     delays = DELAYS[side] if delays is None else delays
     saturated = SATURATED[side] if saturated is None else saturated
+    far = FAR[side] if far is None else far
+    far_delay = FAR_DELAYS[side] if far_delay is None else far_delay
     restores = restores or {}
     level, slope = LEVELS[side], SLOPES[side]
     crosses = [rise + lead for rise, lead in zip(rises, leads)]
-    edges = [cross + delay for cross, delay in zip(crosses, delays)] + [rises[-1] + saturated]
+    edges = [cross + delay for cross, delay in zip(crosses, delays)] + [rises[8] + saturated, rises[9] + far_delay]
 
     out, node = [(0, initial * VDD)], [(0, VDD)]
     held = initial
@@ -102,7 +111,7 @@ def comparator(falls, rises, side, leads=LEADS, delays=None, saturated=None, res
     for period, height in ((5, bump), (4, 3 * bump)):
         begin = START + (period - 1) * PERIOD + 3
         spike += [(begin, 0), (begin + 0.1, height), (begin + 2.1, height), (begin + 2.2, 0)]
-    ramp = ramp_wave(falls, rises, level, slope, leads, above, [conversion - 1 for conversion in flat])
+    ramp = ramp_wave(falls, rises, level, slope, leads, above, [conversion - 1 for conversion in flat], far)
     return {f"ramp_{side}": [ramp],
             f"out_{side}": [out], f"x_{side}": [node], f"level_{side}": [[(0, level), (1, level)]],
             f"i_{side}": [current, sorted(spike)]}
@@ -111,13 +120,13 @@ def comparator(falls, rises, side, leads=LEADS, delays=None, saturated=None, res
 def delay_file(path, widths=None, glitch=None, end=None, **changes):
     """The delay bench; changes go to one comparator each, keyed by name with a side, like delays_hi."""
     widths = widths or {}
-    falls = [START + index * PERIOD for index in range(9)]
+    falls = [START + index * PERIOD for index in range(CONVERSIONS)]
     rises = [fall + widths.get(index + 1, WINDOW) for index, fall in enumerate(falls)]
     waves = {"supply": [[(0, VDD), (1, VDD)]], "reset_b": [reset_wave(falls, rises, glitch)]}
     for side in comparators.SIDES:
         options = {name[:-3]: value for name, value in changes.items() if name.endswith(f"_{side}")}
         waves.update(comparator(falls, rises, side, **options))
-    time, signals = sample(waves, START + 9 * PERIOD if end is None else end)
+    time, signals = sample(waves, START + CONVERSIONS * PERIOD if end is None else end)
     return write(path, time, {name: signals[name] for name in comparators.DELAY_SIGNALS})
 
 
@@ -127,15 +136,20 @@ def delay(tmp_path, **changes):
 
 # DELAY FIGURES
 def test_delay_figures_by_hand(tmp_path):
-    figures = delay(tmp_path)
+    leads_lo = (4, 0.4, 2.5, 0.6, 4.5, 1.5, 0.8, 3.5)
+    figures = delay(tmp_path, leads_lo=leads_lo)
     expected = {
         "delay_hi_ps": 158, "delay_lo_ps": 186, "delay_min_ps": 150, "delay_max_ps": 195,
         "spread_hi_ps": 20, "spread_lo_ps": 15, "delay_spread_ps": 20, "delay_spread_mv": 1.6,
         "slope_mv_per_ns": 80, "saturated_delay_hi_ps": 120, "saturated_delay_lo_ps": 140,
-        "saturated_delay_ps": 120, "restore_ps": 300, "window_ps": 2000, "reset_margin_ps": 1700,
-        "power_hi_uw": (20 + 10 * BUMP / PERIOD) * VDD, "power_lo_uw": (18 + 5 * BUMP / PERIOD) * VDD,
-        "power_uw": (20 + 10 * BUMP / PERIOD) * VDD,
+        "saturated_delay_ps": 120, "saturated_far_delay_lo_ps": 105, "restore_ps": 300, "window_ps": 2000,
+        "reset_margin_ps": 1700, "power_hi_uw": (20 + 10 * BUMP / PERIOD) * VDD,
+        "power_lo_uw": (18 + 5 * BUMP / PERIOD) * VDD, "power_uw": (20 + 10 * BUMP / PERIOD) * VDD,
     }
+    for side, leads in (("hi", LEADS), ("lo", leads_lo)):
+        for conversion, (lead, lag) in enumerate(zip(leads, DELAYS[side]), 1):
+            expected[f"length_{side}_{conversion}_ns"] = lead
+            expected[f"delay_{side}_{conversion}_ps"] = lag * 1e3
     assert list(figures) == list(expected)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
@@ -168,6 +182,29 @@ def test_restore_is_the_worst_of_both(tmp_path, worst):
     assert figures["reset_margin_ps"] == pytest.approx(1100, abs=1e-3)
 
 
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_restore_leaves_out_the_far_reset(tmp_path, side):
+    figures = delay(tmp_path, **{f"restores_{side}": {9: (0.25, 0.8), 10: (0.25, 1.9)}})
+    assert figures["restore_ps"] == pytest.approx(800, abs=1e-3)
+    assert figures["reset_margin_ps"] == pytest.approx(1200, abs=1e-3)
+
+
+def test_far_delay_is_read_on_the_lo_side_only(tmp_path):
+    figures = delay(tmp_path, far_hi=-0.05, far_delay_hi=0.5, far_delay_lo=0.085)
+    assert figures["saturated_far_delay_lo_ps"] == pytest.approx(85, abs=1e-3)
+    assert "saturated_far_delay_hi_ps" not in figures
+
+
+@pytest.mark.parametrize("far", [0.26, 0.24, -0.05])
+def test_far_ramp_must_stand_well_above_its_level(tmp_path, far):
+    if far > 0.25:
+        assert delay(tmp_path, far_lo=far)["saturated_far_delay_lo_ps"] == pytest.approx(105, abs=1e-3)
+    else:
+        with pytest.raises(ValueError, match=rf"RAMP_LO is at {0.75 + far:.4f} V when RST_B rises at 115.000 ns in "
+                                             rf"conversion 10, less than 250 mV above the level of 0.7500 V"):
+            delay(tmp_path, far_lo=far)
+
+
 def test_reset_margin_follows_a_narrow_window(tmp_path):
     figures = delay(tmp_path, widths={6: 1.5}, restores_lo={3: (0.8, 0.26)})
     assert figures["window_ps"] == pytest.approx(1500, abs=1e-3)
@@ -185,17 +222,19 @@ def test_power_is_the_larger_of_both(tmp_path, hi, lo):
 # DELAY FAILURES
 @pytest.mark.parametrize("changes, message", [
     ({"silent_hi": {3}}, "OUT_HI never falls after RST_B rises at 27.500 ns and before it falls again"),
-    ({"silent_lo": {9}}, "OUT_LO never falls after RST_B rises at 102.500 ns"),
+    ({"silent_lo": {9}}, "OUT_LO never falls after RST_B rises at 102.500 ns and before it falls again"),
+    ({"silent_lo": {10}}, "OUT_LO never falls after RST_B rises at 115.000 ns .conversion 10"),
     ({"flat_lo": {6}}, "RAMP_LO never crosses 0.7500 V"),
     ({"delays_hi": (0.150, 0.162, 0.155, -0.025, 0.151, 0.158, 0.165, 0.153)},
      "OUT_HI falls 25.000 ps before RAMP_HI crosses the level in conversion 4"),
     ({"restores_lo": {4: (0.25, 2.1)}}, "X_LO does not reach 90% of the supply during the reset of conversion 4"),
     ({"restores_hi": {5: (2.2, 0.3)}}, "OUT_HI does not reach 90% .* conversion 5"),
     ({"initial_lo": 0.8}, "OUT_LO is not restored when RST_B rises at 2.500 ns .* at 0.9600 V"),
-    ({"above_hi": -0.03}, "RAMP_HI is at 0.8700 V .* in the last conversion, not above"),
-    ({"glitch": 8.0}, "RST_B falls 10 times .*, not 9"),
-    ({"end": 100.0}, "RST_B falls 8 times .*, not 9"),
-    ({"end": 101.5}, "does not rise once after each of its 9 falls"),
+    ({"restores_lo": {10: (2.05, 0.3)}}, r"OUT_LO is not restored when RST_B rises at 115.000 ns \(conversion 10\)"),
+    ({"above_hi": -0.03}, r"RAMP_HI is at 0.8700 V .* in the saturated conversion \(9\), not above"),
+    ({"glitch": 8.0}, "RST_B falls 11 times .*, not 10"),
+    ({"end": 112.5}, "RST_B falls 9 times .*, not 10"),
+    ({"end": 114.0}, "does not rise once after each of its 10 falls"),
     ({"leads_hi": (5, -0.2, 2, 0.3, 5, 1, 0.5, 3)},
      "RAMP_HI is already at 0.9160 V, above the level of 0.9000 V, when RST_B rises at 15.000 ns"),
 ])
@@ -332,7 +371,8 @@ def test_command_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert comparators.main(["delay"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 18 and lines[0] == "delay_hi_ps = 158.000" and "power_uw = 26.016" in lines
+    assert len(lines) == 51 and lines[0] == "delay_hi_ps = 158.000" and "power_uw = 26.016" in lines
+    assert "saturated_far_delay_lo_ps = 105.000" in lines and lines[-1] == "delay_lo_8_ps = 187.000"
     assert comparators.main(["kickback"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "delay_b_ps = 190.000"
 

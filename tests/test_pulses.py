@@ -13,9 +13,9 @@ VDD = 1.2
 EDGE_PS = 20
 STEP_PS = 4
 TAPS = range(15, -1, -1)
-NAMES = ([f"ref{tap}_start_ps" for tap in TAPS]
+NAMES = ([f"ref{tap}_start_ps" for tap in TAPS] + [f"ref{tap}_width_ps" for tap in TAPS]
          + ["tap_delay_ps", "tap_delay_spread_ps", "tap_spacing_sd_ps", "ref_width_min_ps", "ref_width_max_ps",
-            "ref_width_sd_ps", "ref0_width_ps", "ref_ratio_min", "ref_ratio_max", "ref0_ratio"])
+            "ref_width_sd_ps", "ref_ratio_min", "ref_ratio_max", "ref0_ratio"])
 
 
 # SYNTHETIC LADDER
@@ -52,9 +52,10 @@ def test_fixture_figures(root):
     found = pulses.measure(*pulses.read(root / "tests/cases/ref_pulses_pwl.txt"), VDD)
     starts = [300, 550, 780, 1030, 1280, 1530, 1780, 2030, 2280, 2550, 2800, 3050, 3300, 3550, 3800, 4050]
     expected = {f"ref{tap}_start_ps": start for tap, start in zip(TAPS, starts)}
+    expected.update({f"ref{tap}_width_ps": {14: 200, 3: 180, 0: 62.5}.get(tap, 190) for tap in TAPS})
     expected.update(tap_delay_ps=250, tap_delay_spread_ps=40, tap_spacing_sd_ps=math.sqrt(2 * 20 ** 2 / 14),
                     ref_width_min_ps=180, ref_width_max_ps=200, ref_width_sd_ps=math.sqrt(2 * 10 ** 2 / 14),
-                    ref0_width_ps=62.5, ref_ratio_min=0.72, ref_ratio_max=0.8, ref0_ratio=0.25)
+                    ref_ratio_min=0.72, ref_ratio_max=0.8, ref0_ratio=0.25)
     assert list(found) == NAMES
     assert found == pytest.approx(expected, abs=1e-3)
 
@@ -80,6 +81,14 @@ def test_spread_and_width_extremes_in_both_orders(order):
     assert (found["ref_width_min_ps"], found["ref_width_max_ps"]) == pytest.approx((175, 205))
     assert found["ref_width_sd_ps"] == pytest.approx(statistics.stdev(widths))
     assert (found["ref_ratio_min"], found["ref_ratio_max"]) == pytest.approx((0.7, 0.82))
+
+
+def test_width_of_every_tap():
+    widths = [150 + 4 * index for index in range(15)] + [62.5]
+    found = pulses.measure(*ladder(widths=widths), VDD)
+    assert [found[f"ref{tap}_width_ps"] for tap in TAPS] == pytest.approx(widths, abs=1e-3)
+    assert found["ref15_width_ps"] == pytest.approx(150, abs=1e-3)
+    assert found["ref1_width_ps"] == pytest.approx(206, abs=1e-3)
 
 
 def test_swapped_edges_would_show():

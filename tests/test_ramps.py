@@ -61,7 +61,7 @@ def settle(folder, paths):
     return ramps.settling(paths, folder / ramps.HELD_FILE, folder / ramps.STEP_FILE, VDD)
 
 
-def ramp_run(path, vin, word, bend=0.0, slope=SLOPE, sampled=None):
+def ramp_run(path, vin, word, bend=0.0, slope=SLOPE, sampled=None, level=LEVEL):
     """The node sits at its sampled level until the gate opens, then ramps; bend adds a quadratic term in V."""
     time = np.arange(0, START + WINDOW + 10e-9, STEP)
     opening = START + WINDOW
@@ -69,7 +69,7 @@ def ramp_run(path, vin, word, bend=0.0, slope=SLOPE, sampled=None):
     after = np.clip(time - opening, 0, None)
     ramp = start + slope * after + bend * (slope * after) ** 2
     return write(path, {"time": time, "vin": np.full(time.size, vin), "word": np.full(time.size, float(word)),
-                        "time_window": gate(time, opening), "ramp": ramp, "level": np.full(time.size, LEVEL),
+                        "time_window": gate(time, opening), "ramp": ramp, "level": np.full(time.size, level),
                         "tap": np.full(time.size, TAP_NS)})
 
 
@@ -263,6 +263,44 @@ def test_vtc_bow_picks_the_largest_deviation(tmp_path, order):
     assert figures["bow_mv"] == pytest.approx(abs(delay - rise) * 1e3, rel=0.01)
 
 
+def test_vtc_points_by_hand(tmp_path):
+    folder, best = vtc_folder(tmp_path)
+    slopes = [SLOPE * (10 + best) / 17 * (1 + 0.02 * index) for index in range(len(INPUTS))]
+    for index, (vin, rate) in enumerate(zip(INPUTS, slopes)):
+        ramp_run(folder / f"vtc_{vin}.txt", vin, best, slope=rate, sampled=vin + V_SG + 0.001 * index)
+    figures = ramps.vtc(*paths(folder), VDD)
+    for index, (vin, rate) in enumerate(zip(INPUTS, slopes)):
+        sampled = vin + V_SG + 0.001 * index
+        assert figures[f"vin_{index}_v"] == pytest.approx(vin, abs=1e-9)
+        assert figures[f"vsr_{index}_v"] == pytest.approx(sampled, abs=1e-6)
+        assert figures[f"delay_{index}_ns"] == pytest.approx((LEVEL - sampled) / rate * 1e9, rel=1e-4)
+        assert figures[f"slope_{index}_mv_ns"] == pytest.approx(rate * 1e-6, rel=1e-4)
+    assert figures["level_v"] == pytest.approx(LEVEL, abs=1e-9)
+    assert "vin_9_v" not in figures
+
+
+def test_vtc_points_come_out_by_input(tmp_path):
+    folder, _ = vtc_folder(tmp_path)
+    runs, slope_runs, gain = paths(folder)
+    shuffled = [runs[index] for index in (4, 8, 0, 6, 2, 7, 1, 5, 3)]
+    figures = ramps.vtc(shuffled, slope_runs, gain, VDD)
+    assert [figures[f"vin_{index}_v"] for index in range(len(INPUTS))] == pytest.approx(INPUTS, abs=1e-9)
+    delays = [figures[f"delay_{index}_ns"] for index in range(len(INPUTS))]
+    assert delays == sorted(delays, reverse=True)
+    assert figures == ramps.vtc(runs, slope_runs, gain, VDD)
+
+
+@pytest.mark.parametrize("step", [0.5e-6, 2e-6])
+def test_vtc_refuses_runs_at_two_levels(tmp_path, step):
+    folder, best = vtc_folder(tmp_path)
+    ramp_run(folder / "vtc_0.275.txt", 0.275, best, slope=SLOPE * (10 + best) / 17, level=LEVEL + step)
+    if step < ramps.CONSTANT:
+        assert ramps.vtc(*paths(folder), VDD)["level_v"] == pytest.approx(LEVEL, abs=1e-6)
+    else:
+        with pytest.raises(ValueError, match=r"levels from 1.020000 V to 1.020002 V, not at one"):
+            ramps.vtc(*paths(folder), VDD)
+
+
 def test_vtc_refuses_a_word_that_is_not_the_nearest(tmp_path):
     folder, best = vtc_folder(tmp_path, word=3)
     assert best != 3
@@ -382,6 +420,18 @@ def test_memory_shift(tmp_path):
     assert figures["shift_low_mv"] == pytest.approx(0.02e-9 * SLOPE * 1e3, rel=1e-3)
     assert figures["shift_high_mv"] == pytest.approx(-0.01e-9 * SLOPE * 1e3, rel=1e-3)
     assert figures["shift_mv"] == pytest.approx(0.02e-9 * SLOPE * 1e3, rel=1e-3)
+
+
+def test_memory_inputs_by_hand(tmp_path):
+    """Only the first conversion after a far input counts, so the last one, after 0.36 V, is left out."""
+    delays = [1.5e-9, 4.02e-9, 4e-9, 1e-9, 1.01e-9, 4.05e-9]
+    path = memory_file(tmp_path / "memory.txt", delays, inputs=(0.3, 0.02, 0.02, 0.36, 0.36, 0.02))
+    figures = ramps.memory(path, VDD)
+    expected = {"shift_low_mv": 0.02e-9 * SLOPE * 1e3, "shift_high_mv": -0.01e-9 * SLOPE * 1e3,
+                "shift_mv": 0.02e-9 * SLOPE * 1e3, "input_low_v": 0.02, "input_high_v": 0.36, "far_low_v": 0.3,
+                "far_high_v": 0.02}
+    assert list(figures) == list(expected)
+    assert figures == pytest.approx(expected, rel=1e-3)
 
 
 @pytest.mark.parametrize("low, high", [(0.005e-9, -0.02e-9), (-0.02e-9, 0.005e-9)])
