@@ -444,3 +444,43 @@ tries, showed five more cases. The figures are in the comparator block notes.
      - Not fixed. The tail's 15 uA is the least that keeps the delay near
        2.5 ns.
      - The comparator_delay bench's power figure; ``missing:bench:power``.
+
+Findings of the model study
+---------------------------
+
+The time-domain model and calibration answered two findings of the review of
+the front-end blocks. The run is the model study of the model notes, from the
+block benches at 992186c; it is a prediction, not a sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - The block misses had no converter figure.
+     - The model takes the comparator's delay against the ramp's length,
+       the memory shift at both ends of the range and the VTC's nine
+       points, and the study idealises each term in turn. As built, tt and
+       ff are predicted to meet codes_reached, full scale, DNL, INL and
+       SNDR. The VTC bow costs about 0.5 LSB of INL at tt and ff; the
+       delay spread, the memory shift and the pulse widths cost less than
+       0.1 LSB each. ss is predicted to fail all five: the comparator's
+       delay at ff sets a lead that leaves ss's lowest inputs without an
+       edge inside the period, and at ss even GAIN 0 gives a full scale of
+       about 405 mV.
+     - The model study; ``miss:model_ss_prediction``; the ss causes go to
+       ``miss:comparator_delay_budget`` and ``missing:code:sizing``.
+   * - 29
+     - The clipping check could not see the EN path.
+     - The model's clipping ramp runs from 0 V to 0.66 V, 0.3 V past the
+       range, with EN's time at the latches and the comparator's delay at
+       30 mV and 300 mV of overdrive (the 300 mV figure from a tenth
+       conversion added to the comparator_delay bench) as inputs. clip_errors is 0 at tt and ff and 131 at ss,
+       where the transfer is cut at the bottom. EN's time is the plan's
+       until the timing generator is drawn.
+     - The model study's clip errors; the transistor-level conversions at
+       0 V and 0.66 V come with ``missing:bench:transitions``.

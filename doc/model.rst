@@ -136,3 +136,53 @@ Study
 -----
 
 .. include:: model_study.rst
+
+What the misses cost
+--------------------
+
+From the study above (records of the block benches at 992186c; study written by ``make study``). The binding
+rows are codes_reached 32, full scale at least 300 mV, DNL at most 0.9 LSB, INL at most 1 LSB and SNDR at
+least 26 dB. As built, tt and ff are predicted to meet all five (INL 0.62 and 0.65 LSB, DNL 0.17 and 0.16 LSB,
+SNDR 29.6 and 30.1 dB), and ss is predicted to fail all five (19 codes, 251 mV, INL 11.8 LSB, DNL 1.02 LSB,
+SNDR 13.8 dB, with no trim pair in range). The ss prediction is listed as ``miss:model_ss_prediction``.
+
+``miss:comparator_delay_budget`` costs most, and only at ss, through the lead. The lead that gives the 30/31
+input 0.3 ns of ramp before its crossing at every corner is 10.9 tap delays, set by ff, where (t_d + 0.3 ns) /
+T_tap is largest. At ss that lead is longer than its own comparator needs (x_31 is 1.34 ns), so the transfer
+sits about 12 codes low even at the top OFFSET word (Vref 0.875 V): inputs from 0.02 V read 13 and up, and T_1
+to T_12 all fall at 6.9 mV, below which the comparator's edge comes after the next sampling window has begun
+(period margin -2.14 ns) and the input reads 0. The 131 conversions from 6.9 mV to 0.02 V read 12 or 13
+instead of 0. At tt and ff the period keeps 3.08 and 6.13 ns. With the comparator at its limit at every corner
+the lead is 4.6 tap delays, the ss period keeps 0.58 ns, 25 codes are reached and SNDR rises to 23.4 dB, but
+ss still fails: T_7 to T_31 lie 12.7 mV apart on average, a full scale of about 405 mV at GAIN 0, the slowest
+word. The ss ladder is 1.55 times slower than tt's while GAIN 0's ramp (48.8 against 52.0 mV/ns at tt, from
+the bench's fixed 10 uA reference) is only 6 % slower, so no word brings the full scale inside the 340 mV
+range and T_1 to T_6 fall at or below 0 V. The printed full scale, 333 mV, is taken between T_1 at 0 V and
+T_31. This is the ramp span against the ladder span, the sizing step's (``missing:code:sizing``), and not a
+listed miss of a block: the ramp's current reference is not yet drawn, and whether its current follows the
+ladder's corner is part of that step. At tt and ff the delay at its limit changes INL and DNL by less than 0.1
+LSB.
+
+``miss:sample_ramp_vtc_bow``, with ``miss:sample_ramp_settling_bow`` (the VTC bench converts through the
+sampling switch, so its crossings hold the sampling step's residue as well), costs 0.54 LSB of INL at tt and
+0.50 LSB at ff, half of the 1 LSB limit, and 1.7 and 0.7 dB of SNDR. It does not break a binding row.
+
+``miss:comparator_delay_variation`` costs less than 0.1 LSB of INL at every corner. A constant delay even
+lowers SNDR by 0.5 dB at tt and 0.8 dB at ff: the delay's dependence on the ramp's length partly offsets the
+VTC bow. At ss, where the transfer is cut at the bottom, a constant delay moves the cut from 6.9 to 16.3 mV
+and the clip errors from 131 to 37, and reaches no code more.
+
+``miss:sample_ramp_memory`` costs nothing that the study can see (0.2 dB at ff, within the record's spread).
+At 3/128 of the rate consecutive samples differ by at most 2 sin(3 pi / 128) = 0.15 of the amplitude, about 22
+mV against the bench's 340 mV far step, so even ff's 13.0 mV shift acts at under 1 mV. The memory term acts on
+the transition check, where each conversion follows one from a far code (``missing:bench:transitions``), and
+at high input frequencies.
+
+``miss:ref_pulse_widths`` costs at most 0.05 LSB of DNL (0.16 against 0.11 LSB at the plan's widths at ff).
+The model takes the widths as measured, so the miss is a departure from the plan, not a loss of linearity.
+
+``miss:latch_settle_near_delta`` is not in the model: a latch fires once its overlap reaches delta, and
+whether its output settles by CLK_SMPL is left to the transistor-level transition check.
+
+Untrimmed, at the reset words, INL is 0.62 LSB at tt and out of range at ss and ff (the stretch row is 2 LSB),
+because ff needs GAIN 6 and OFFSET 11 and ss no pair reaches.
