@@ -9,8 +9,7 @@ BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses la
 	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset \
 	offset_sweep offset_steps offset_kick
 MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset offset_sweep offset_steps
-NOT_DRAWN := gibladder/layout_check.py gibladder/decoder.py gibladder/decoder_check.py gibladder/model.py \
-	gibladder/calibration.py gibladder/characterise.py gibladder/study.py  # no view depends on them
+NOT_DRAWN := gibladder/layout_check.py gibladder/benches/% gibladder/converter/%  # no view depends on them
 SOURCES := $(filter-out $(NOT_DRAWN),$(wildcard gibladder/*.py gibladder/*/*.py))
 
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -56,13 +55,13 @@ figures: all
 # characterisation records from the benches' post outputs that figures keeps (the summary line of signoff sim
 # shortens a long list of figures), then the model study that reads them
 study:
-	$(PYTHON) -m gibladder.characterise --figures build/figures --commit $$(git describe --always --dirty --abbrev=7)
+	$(PYTHON) -m gibladder.converter.characterise --figures build/figures --commit $$(git describe --always --dirty --abbrev=7)
 	$(PYTHON) -m gibladder study > doc/model_study.rst.tmp && mv doc/model_study.rst.tmp doc/model_study.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m gibladder.layout_check $(GDS)
-	$(PYTHON) -m gibladder.decoder_check
+	$(PYTHON) -m gibladder.converter.decoder_check
 	signoff run signoff/pulse_adc.toml
 
 clean:

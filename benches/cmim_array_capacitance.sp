@@ -1,8 +1,6 @@
 * cmim_array and cmim_decoupler capacitance at 1 MHz
-* Each cell is placed twice. In the first copy a 1 V AC source drives TOP with BOT at ground, and its current
-* gives the capacitance that the top plate presents. In the second copy one source drives both plates, so
-* only their capacitance to ground carries current, and that is reported as the bottom plate's parasitic.
-* Every figure is in fF.
+* The second copy of each cell has both plates on one source, so only their capacitance to the substrate
+* carries current.
 
 VSAMPLE sample_top 0 dc 0 ac 1
 VSAMPLE_BOTTOM sample_plates 0 dc 0 ac 1

@@ -1,12 +1,6 @@
-* comparator delay, saturated delay, reset and power: ten conversions 12.5 ns apart, for gibladder.comparators
-* Two comparators share RST_B, one with Vref at the top of the plan's range (0.90 V) and one at the NMOS pair's
-* floor (0.75 V). Each conversion's reset is the sampling window. The ramp drops from its top to its start
-* level in the first 0.3 ns of the window, holds, and rises at the corner's slope from the end of the reset.
-* The ramps start 5, 0.3, 2, 0.3, 5, 1, 0.5 and 3 ns before the crossing, so that every length follows a
-* different one, and the ninth starts 30 mV above Vref, which gives the saturated edge. In the tenth the
-* 0.75 V comparator's input is 0.3 V above its Vref when the reset ends, for the delay at a large overdrive.
-* The 0.90 V ramp stays at its top in that period, because 0.3 V above its own Vref would exceed the ss
-* supply, and its tenth conversion is not read.
+* comparator delay, saturated delay, reset and power: ten conversions 12.5 ns apart, for gibladder.benches.comparator
+* In the tenth period the 0.90 V ramp stays at its top, because 0.3 V above its own Vref would exceed the ss
+* supply, and that conversion is not read on the 0.90 V side.
 
 * CORNER SLOPE AND WINDOW
 * signoff gives the deck only vdd, so the corner is chosen by supply (1.08 V ss, 1.2 V tt, 1.32 V ff). The

@@ -1,9 +1,6 @@
-* comparator kickback: two conversions 12.5 ns apart, for gibladder.comparators kickback
-* Comparator A sees ideal sources. Comparator B takes Vref through 15 kOhm, a quarter of the 60 kOhm tap
-* string, and times a ramp made as sample_ramp makes it: a current into the 856 fF that the extracted ramp
-* node carries at tt, with the node held at its start level during the reset. Both ramps start 2 ns before
-* they cross the 0.90 V level, and the second conversion is the one measured. The charged ramp runs on to
-* 50 mV above VDD, so that it is still straight half a nanosecond after the edge at ss.
+* comparator kickback: two conversions 12.5 ns apart, for gibladder.benches.comparator kickback
+* The ramp node of comparator B is held at its start level during the reset. Its ramp runs on to 50 mV above
+* VDD, so that it is still straight half a nanosecond after the edge at ss.
 
 * CORNER SLOPE AND WINDOW
 .param slope = {vdd < 1.14 ? 51.47e6 : vdd < 1.26 ? 80e6 : 117.17e6}

@@ -1,7 +1,6 @@
 * comparator input offset at the 0.90 V level
-* RST_B is held high and INN is swept upward across INP in 0.05 mV steps, set in mV by VSTEP through a gain
-* of 1/1000. The offset is the INN - INP at which the threshold stage's output Y rises through VDD/2. Y is read
-* rather than OUT because a DC solution may start with the latch set.
+* VSTEP is in mV, through a gain of 1/1000 onto INN. Y is read rather than OUT, because a DC solution may
+* start with the latch set.
 
 .param level = 0.90
 .param ibias = 2.5u

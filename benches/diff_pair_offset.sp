@@ -1,7 +1,5 @@
 * diff_pair input offset at a 0.8 V common mode
-* A 20 uA tail, INN at 0.8 V and both drains held at VDD - 0.3 V by one source, each drain through its own
-* zero-volt source that reads its current. INP steps from INN - 30 mV to INN + 30 mV in 0.05 mV, set in mV
-* by VSTEP through a gain of 1/1000, so the measured crossing is already in mV.
+* VSTEP is in mV, through a gain of 1/1000 onto INP, so the measured crossing is already in mV.
 
 VDD vdd 0 {vdd}
 VDRAIN drain 0 {vdd - 0.3}

@@ -1,6 +1,4 @@
 * inverter_tap tap delay in a ladder chain
-* Every stage drives the next stage and two more inverter inputs, the load of a ladder tap that feeds a
-* rising-edge pulse generator. T_tap is two stages, timed on the rising edge that CLK_REF sends down the ladder.
 
 VDD vdd 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 5n 10n)

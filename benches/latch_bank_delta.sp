@@ -1,7 +1,4 @@
-* latch_bank minimum overlap of latches 15, 8 and 0, written for gibladder.latches delta
-* Each run converts twice. In the first conversion the input pulse rises inside REF[15], REF[8] and REF[0]
-* and outlasts them, in the second it starts before them and falls inside. A coarse pass brackets each of the
-* six overlaps, and a fine pass steps through every bracket. Every run writes its own file.
+* latch_bank minimum overlap of latches 15, 8 and 0, written for gibladder.benches.latch_bank delta
 
 VDD vdd 0 {vdd}
 
@@ -203,8 +200,8 @@ while $index lt 8
 end
 
 * FINE PASS
-* Six fine steps inside each bracket close it. A test with no bracket fails in gibladder.latches on the
-* coarse files alone, so the fine pass is left out then.
+* Six fine steps inside each bracket close it. A test with no bracket fails in gibladder.benches.latch_bank
+* on the coarse files alone, so the fine pass is left out then.
 set bracketed = 1
 if $end15_found lt 1
   set bracketed = 0

@@ -1,6 +1,6 @@
-* latch_bank words and margins with the reference pulses of the ladder, written for gibladder.latches words
-* As latch_bank_words.sp, but a reference_time_generator makes REF[15:0] from the same CLK_REF. The
-* input pulse and the capture clock are still placed on the extracted ladder's timing.
+* latch_bank words and margins with the reference pulses of the ladder, written for gibladder.benches.latch_bank words
+* The input pulse and the capture clock are still placed on the extracted ladder's timing, not on the
+* pulses of the ladder in this deck.
 
 VDD vdd 0 {vdd}
 

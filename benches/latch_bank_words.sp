@@ -1,6 +1,4 @@
-* latch_bank words and margins over six back-to-back conversions, written for gibladder.latches words
-* The reference pulses and the input pulse are ideal ramps placed on the extracted ladder's timing. The run goes
-* on to the seventh precharge, so that the latch discharged in the last conversion is restored in the data.
+* latch_bank words and margins over six back-to-back conversions, written for gibladder.benches.latch_bank words
 
 VDD vdd 0 {vdd}
 

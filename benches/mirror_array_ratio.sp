@@ -1,6 +1,4 @@
 * mirror_array output ratios over the ramp output range
-* IREF sinks 10 uA from REF. All five outputs sit on one source that sweeps 0.5 V to 0.9 V, each through
-* its own zero-volt source that reads its current. The error is against units_k / reference units.
 
 VDD vdd 0 {vdd}
 IREF ref 0 10u

@@ -1,11 +1,6 @@
-* offset_trim kickback: five comparator conversions 12.5 ns apart on Vref at OFFSET word 8, for gibladder.trims kick
-* The trim feeds INP of one comparator, and its Vref at the operating point that starts the transient is the
-* undisturbed level, because the comparator's gate draws no DC current. The comparator's INN is a ramp
-* made as sample_ramp makes it: a current into the 856 fF that the extracted ramp node carries at tt, with
-* the node held at its start level during the reset. The ramps start 5, 0.3, 2, 0.3 and 5 ns before they
-* cross Vref, so that each crossing follows a different one. The first conversion is the start-up. The run
-* ends 1 ns after the fifth crossing, before the comparator decides, because only the decisions ahead of a
-* crossing move Vref at it.
+* offset_trim kickback: five comparator conversions 12.5 ns apart on Vref at OFFSET word 8, for gibladder.benches.offset_trim kick
+* The ramp node is held at its start level during the reset. The run ends 1 ns after the fifth crossing,
+* before the comparator decides, because only the decisions ahead of a crossing move Vref at it.
 
 * CORNER SLOPE AND WINDOW
 * signoff gives the deck only vdd, so the corner is chosen by supply (1.08 V ss, 1.2 V tt, 1.32 V ff).

@@ -1,6 +1,5 @@
-* offset_trim Vref over the 16 OFFSET words, for gibladder.trims sweep and steps
-* One DC point is taken per word, each OFFSET input at 0 or VDD. The file records the word that the sources
-* actually apply, read back from their voltages, beside the supply, Vref and the supply current.
+* offset_trim Vref over the 16 OFFSET words, for gibladder.benches.offset_trim sweep and steps
+* The file's word is read back from the source voltages, so it is the word that was actually applied.
 
 * SUPPLY AND WORD
 * The OFFSET sources are changed with alter, which needs no reset, so the extracted circuit is parsed once.

@@ -1,6 +1,5 @@
-* reference_time_generator pulse starts and widths, written for gibladder.pulses
-* CLK_REF comes through two inverter_tap stages, so the first tap sees a ladder edge. Every REF output
-* drives the input of a pulse_nand, the size of a latch's reference gate.
+* reference_time_generator pulse starts and widths, written for gibladder.benches.reference_time_generator
+* CLK_REF comes through two inverter_tap stages, so that the first tap sees a ladder edge.
 
 VDD vdd 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} 0.5n 50p 50p 9.5n 20n)

@@ -1,8 +1,5 @@
 * rppd_string tap ratios at the corner's supply
-* TOP is held at VDD, with BOT and the substrate tie at ground, and an operating point gives every tap
-* voltage. Each tap's error is its ratio to v(top) less (bottom + k) / segments, in ppm of the string
-* voltage, and the worst tap is the one with the largest error magnitude. Only the errors are printed,
-* because signoff sim shortens a summary of more than 30 figures; a ratio is its ideal plus its error.
+* Only the errors are printed, because signoff sim shortens a summary of more than 30 figures.
 
 VTOP top 0 {vdd}
 

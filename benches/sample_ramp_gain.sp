@@ -1,6 +1,6 @@
-* sample_ramp ramp current of every GAIN word, written for gibladder.ramps gain
-* The ramp node is held at 0.75 V, inside the ramp's span at every corner, through an inductor that is a short
-* for the currents and open at 100 MHz, where a unit AC current gives the node's capacitance at GAIN 7.
+* sample_ramp ramp current of every GAIN word, written for gibladder.benches.sample_ramp gain
+* The 1 H inductor holds RAMP at 0.75 V for the DC currents and is open at 100 MHz, where a unit AC current
+* gives the node's capacitance.
 
 VDD vdd 0 {vdd}
 IREF iref 0 10u

@@ -1,8 +1,5 @@
-* sample_ramp memory: five conversions 12.5 ns apart, written for gibladder.ramps memory
-* The inputs are 0.02, 0.02, 0.36, 0.36 and 0.02 V, so each end of the range is converted once after the
-* same input and once after the far one. The first conversion starts the node at VDD and only sets the state.
-* GAIN is the word near the corner's need (7, 1 and 14 at tt, ss and ff, those that vtc_linearity picks), and
-* a fixed level stands in for Vref.
+* sample_ramp memory: five conversions 12.5 ns apart, written for gibladder.benches.sample_ramp memory
+* The first conversion starts the node at VDD and only sets the state.
 
 VDD vdd 0 {vdd}
 

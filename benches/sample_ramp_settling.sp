@@ -1,8 +1,6 @@
-* sample_ramp settling residue across the input range, written for gibladder.ramps settling
-* Each run starts the sampling node at VDD, as after a ramp that ran on to the rail, and closes the gate for one
-* sampling window with the boost on for its first half. The residue is the node at the end of the window less
-* its settled value, the operating point with the gate closed and the boost off. A transient hold would not
-* do, because the mirror gate takes tens of nanoseconds to recover from the sampling step.
+* sample_ramp settling residue across the input range, written for gibladder.benches.sample_ramp settling
+* The settled value is an operating point, because in a transient hold the mirror gate takes tens of
+* nanoseconds to recover from the sampling step.
 
 VDD vdd 0 {vdd}
 

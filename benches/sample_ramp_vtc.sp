@@ -1,7 +1,4 @@
-* sample_ramp voltage-to-time linearity, written for gibladder.ramps vtc
-* The ramp current of every GAIN word is read with the ramp node held, the slope is measured at GAIN 0, 7 and
-* 15, and the inputs are then converted at the word whose full scale, the slope times 16 tap delays, is
-* nearest 320 mV. A fixed level stands in for Vref.
+* sample_ramp voltage-to-time linearity, written for gibladder.benches.sample_ramp vtc
 
 VDD vdd 0 {vdd}
 
@@ -80,7 +77,7 @@ foreach gain 0 15 7
   let tap = v(tap)
   wrdata vtc_slope_{$gain}.txt vin word time_window ramp level tap
 end
-* slope over the last 0.3 ns before the crossing, as gibladder.ramps reads it
+* slope over the last 0.3 ns before the crossing, as gibladder.benches.sample_ramp reads it
 * The crossing is sought after the gate opens, because the node can dip below the level and come back while
 * the gate closes onto the follower.
 let level_value = v(level)[0]

@@ -1,5 +1,4 @@
 * transmission_gate on-resistance over the signal range
-* A and B sit 10 mV apart around a common level that sweeps 0.4 V to 0.9 V, with the gate fully on.
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}

@@ -69,9 +69,10 @@ rule. Metal2 straps at both ends join the VSS rails. The block is 315.0 um by 9.
 Figures
 ~~~~~~~
 
-The bench (benches/reference_time_generator_pulses.sp) drives CLK_REF through two inverter_tap stages and
-loads every REF with a pulse_nand input. gibladder.pulses reads the waveforms and prints the figures. Times
-are at VDD/2, and the starts are taken from the rising edge of CLK_REF.
+The bench (benches/reference_time_generator_pulses.sp) drives CLK_REF through two inverter_tap stages, so
+that the first tap sees a ladder edge, and loads every REF with a pulse_nand input in place of a latch's
+reference gate. gibladder.benches.reference_time_generator reads the waveforms and prints the figures.
+Times are at VDD/2, and the starts are taken from the rising edge of CLK_REF.
 
 The table comes from ``signoff sim signoff/pulse_adc.toml ref_pulses --corner CORNER`` (signoff 1.6c) on the
 netlist extracted with RC parasitics, at commit 8c22eb3.
@@ -199,14 +200,15 @@ Two benches drive the extracted bank (parasitics = "rc") at the corners of the s
 the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to 100%, on the timing of the
 extracted reference_time_generator (run at 8c22eb3): REF[15] starts 467.8, 736.2 and 315.7 ps after the
 CLK_REF edge at tt, ss and ff, one T_tap apart, 0.90, 0.92 and 0.89 T_tap wide, and REF[0] 0.38 T_tap wide.
-CLK_REF and CLK_SMPL come from sources at the bank's ports. gibladder.latches reads the waveforms. The decks
-take the corner's timing from its supply, because signoff passes them nothing else.
+CLK_REF and CLK_SMPL come from sources at the bank's ports. gibladder.benches.latch_bank reads the
+waveforms. The decks take the corner's timing from its supply, because signoff passes them nothing else.
 
 latch_words (benches/latch_bank_words.sp) converts six times 12.5 ns apart: no input pulse, then codes 11,
 14, 11, 1 and 31. An odd code 2k+1 puts the input pulse over REF[k] alone (from 0.05 T_tap before its start
 to 0.95 T_tap after it), and an even code 2k over REF[k] and REF[k-1] (from 0.5 T_tap to 1.5 T_tap after the
 start of REF[k]). CLK_SMPL rises 0.5, 0.8 and 0.35 ns after the end of REF[0]. D is read 1 ns after each
-capture. The margins are the least over the conversions:
+capture. The run goes on to the seventh precharge, so that the data also hold the restore of the latch
+discharged in the last conversion. The margins are the least over the conversions:
 
 - precharge: the start of REF[15] after PRE_B has risen to 90% of VDD;
 - restore: the end of the precharge (PRE_B at VDD/2) after node X of every latch that the previous
@@ -233,13 +235,13 @@ what is left, and the first delay stage is chosen to split it about evenly. The 
 that neither can be traded for the other unseen. With an inverter_tap as the first stage (commit b63f02c),
 the precharge margins were 21.4, 42.9 and 17.3 ps and the restore margins 78.3, 143.2 and 37.4 ps.
 
-latch_delta (benches/latch_bank_delta.sp) finds the smallest overlap that discharges latches 15, 8 and 0.
-Each run converts twice. In the first conversion the input pulse rises inside REF[k] and outlasts it (the
-end overlap, REF end minus IN start), and in the second it starts before REF[k] and falls inside it (the
-start overlap). A coarse pass in steps of 0.08 T_tap brackets each overlap, and a fine pass steps through
-the bracket in sevenths of that (3.2, 4.9 and 2.2 ps at tt, ss and ff). The figures are from
-``signoff sim signoff/pulse_adc.toml latch_delta --corner CORNER`` at commit e465b8e, and the same overlaps
-came out at b63f02c, before the precharge chain changed.
+latch_delta (benches/latch_bank_delta.sp) finds the smallest overlap that discharges latches 15, 8 and 0. Each
+run converts twice. In the first conversion the input pulse rises inside REF[k] and outlasts it (the end
+overlap, REF end minus IN start), and in the second it starts before REF[k] and falls inside it (the start
+overlap). A coarse pass in steps of 0.08 T_tap brackets each overlap, and a fine pass steps through the
+bracket in sevenths of that (3.2, 4.9 and 2.2 ps at tt, ss and ff). Every run of either pass writes its own
+file. The figures are from ``signoff sim signoff/pulse_adc.toml latch_delta --corner CORNER`` at commit
+e465b8e, and the same overlaps came out at b63f02c, before the precharge chain changed.
 
 ======  ======  ======  ======  ======  ======  ======  ==========  ===============
 corner  end 15  start   end 8   start   end 0   start   delta (ps)  delta / T_tap
@@ -291,7 +293,8 @@ latch's delta left its output outside the rail bands at the capture, for up to 1
 as at ss, from the other side of delta.
 
 The ladder bench (latch_ladder, benches/latch_bank_ladder.sp) repeats latch_words with an extracted
-reference_time_generator making REF[15:0] from the same CLK_REF. Its figures come from
+reference_time_generator making REF[15:0] from the same CLK_REF. The input pulse and the capture clock
+are still placed on the extracted ladder's timing, as in latch_words. Its figures come from
 ``signoff sim signoff/pulse_adc.toml latch_ladder --corner CORNER`` at commit bd0b426. It runs several
 times longer than latch_words, so make figures runs it and CI does not.
 
@@ -311,13 +314,13 @@ generator's CLK_REF edge will decide which of the two holds.
 Checks
 ~~~~~~
 
-tests/test_latches.py runs the measurement code on small synthetic waveforms: a missing edge, a latch that
-never discharges, unequal margins in both orders, and garbled files, each of which must fail or count as
-a wrong word. It also compares delta with a hand estimate. The schematic at tt gives C_X = 4.85 fF and
-I_stack = 195 uA (IN and REF at VDD, X at VDD/2), so C_X VDD/2 / I_stack is 14.9 ps, against 47.6 ps on the
-same schematic. That case fails and is kept under miss:latch_delta_hand. The bench takes the overlap between
-the 50% points of ramps 41.7 ps long, and both gates are fully on only for one ramp time less, so the
-estimate plus that time (56.6 ps) is held within 0.75 to 1.33 of the bench in a second case.
+tests/test_latch_bank_reader.py runs the measurement code on small synthetic waveforms: a missing edge, a latch
+that never discharges, unequal margins in both orders, and garbled files, each of which must fail or count as a
+wrong word. It also compares delta with a hand estimate. The schematic at tt gives C_X = 4.85 fF and I_stack =
+195 uA (IN and REF at VDD, X at VDD/2), so C_X VDD/2 / I_stack is 14.9 ps, against 47.6 ps on the same
+schematic. That case fails and is kept under miss:latch_delta_hand. The bench takes the overlap between the 50%
+points of ramps 41.7 ps long, and both gates are fully on only for one ramp time less, so the estimate plus that
+time (56.6 ps) is held within 0.75 to 1.33 of the bench in a second case.
 
 sample_ramp
 -----------
@@ -414,25 +417,27 @@ signoff 1.6c). Each takes the corner from its supply, because signoff passes it 
 ideal 10 uA sink, and a fixed level of VDD - 0.18 V, the highest Vref that the plan allows against the
 mirror's headroom, stands in for Vref. The sampling window is 2.0, 3.1 and 1.3 ns at tt, ss and ff.
 
-- gain_range (benches/sample_ramp_gain.sp) holds RAMP at 0.75 V, reads I_ramp at every GAIN word, and
-  measures the node's capacitance at GAIN 7 with a unit AC current at 100 MHz.
-- settling (benches/sample_ramp_settling.sp) starts the node at VDD and closes the gate for one window at
-  nine inputs from 0.02 V to 0.36 V. The residue is the node at the gate opening less its settled value, an
-  operating point with the gate closed and the boost off. A transient hold would not settle, because the
-  mirror gate takes tens of nanoseconds to recover from the sampling step. The bench also reports the time
-  constant of the residue over the last quarter of the window, and how far the settled node moves for one
-  unit of ramp current (for the follower's gm).
-- vtc_linearity (benches/sample_ramp_vtc.sp) measures the slope just before the crossing at GAIN 0, 7 and 15
-  at 0.19 V, picks the word whose full scale (the slope times 16 tap delays of the extracted ladder) is
+- gain_range (benches/sample_ramp_gain.sp) holds RAMP at 0.75 V, inside the ramp's span at every corner,
+  through an inductor that is a short for the DC currents and open at 100 MHz. It reads I_ramp at every
+  GAIN word, and measures the node's capacitance at GAIN 7 with a unit AC current at 100 MHz.
+- settling (benches/sample_ramp_settling.sp) starts the node at VDD, as after a ramp that ran on to the rail,
+  and closes the gate for one window at nine inputs from 0.02 V to 0.36 V. The residue is the node at the gate
+  opening less its settled value, an operating point with the gate closed and the boost off. A transient hold
+  would not settle, because the mirror gate takes tens of nanoseconds to recover from the sampling step. The
+  bench also reports the time constant of the residue over the last quarter of the window, and how far the
+  settled node moves for one unit of ramp current (for the follower's gm).
+- vtc_linearity (benches/sample_ramp_vtc.sp) reads the ramp current of every GAIN word with the node held, and
+  measures the slope just before the crossing at GAIN 0, 7 and 15 at 0.19 V. It picks the word whose full
+  scale (the slope at GAIN 7 scaled by the word's current, times 16 tap delays of the extracted ladder) is
   nearest 320 mV, and then times the crossing after the gate opens at nine inputs. The bow is the largest
   distance of the crossing times from their end-point line, input-referred.
 - ramp_memory (benches/sample_ramp_memory.sp) converts 0.02, 0.02, 0.36, 0.36 and 0.02 V at 12.5 ns and
   compares each end of the range after the far input with the same input after itself, input-referred by the
-  slope at the crossing.
+  slope at the crossing. The first conversion starts the node at VDD and only sets the state.
 
-gibladder.ramps reads the waveforms. The gain figures are from commit 23cc71d, the settling and memory
-figures from f46d30b, which only moved the two benches' GAIN words to those that vtc_linearity picks, and
-the VTC figures from be88560, which only made its deck seek the crossing after the gate opens (the figures
+gibladder.benches.sample_ramp reads the waveforms. The gain figures are from commit 23cc71d, the settling and
+memory figures from f46d30b, which only moved the two benches' GAIN words to those that vtc_linearity picks,
+and the VTC figures from be88560, which only made its deck seek the crossing after the gate opens (the figures
 are the same as at 23cc71d). The layout is the same in all three.
 
 ======================================  =============  =============  =============  ======
@@ -522,11 +527,11 @@ its figures:
 Checks
 ~~~~~~
 
-tests/test_ramps.py runs the measurement code on synthetic waveforms: a ramp that never crosses, a node that
-is still moving away from its settled value when the gate opens, a residue that does not decay, unequal
-deviations and shifts in both orders, a word that is not the nearest to 320 mV, and garbled, short and
-missing files, each of which must fail. tests/test_ramp_hand.py compares the tt figures of the extracted
-runs above (tests/cases/sample_ramp_tt.txt) with hand estimates:
+tests/test_sample_ramp_reader.py runs the measurement code on synthetic waveforms: a ramp that never crosses, a
+node that is still moving away from its settled value when the gate opens, a residue that does not decay,
+unequal deviations and shifts in both orders, a word that is not the nearest to 320 mV, and garbled, short and
+missing files, each of which must fail. tests/test_ramp_hand.py compares the tt figures of the extracted runs
+above (tests/cases/sample_ramp_tt.txt) with hand estimates:
 
 - The slope at GAIN 7 (73.4 mV/ns) is I_ramp over the node capacitance from the gain bench (63.4 uA over
   856 fF, 74.1 mV/ns), held within 0.85 to 1.18.
@@ -610,27 +615,36 @@ Three benches run on the extracted block (``signoff sim signoff/pulse_adc.toml B
 signoff 1.6c). The ramp's slope is 80 mV/ns at tt, scaled by the extracted tap delay to 51.5 mV/ns at ss
 and 117.2 mV/ns at ff, and the reset is the sampling window, 2.0, 3.1 and 1.3 ns.
 
-- comparator_delay (benches/comparator_delay.sp) runs two comparators, one at a Vref of 0.90 V and one at
-  0.75 V, through nine conversions 12.5 ns apart. The ramps start 5, 0.3, 2, 0.3, 5, 1, 0.5 and 3 ns before
-  the crossing, so that each length follows a different one, and the ninth starts 30 mV above Vref. Between
+- comparator_delay (benches/comparator_delay.sp) runs two comparators on one RST_B, one at a Vref of 0.90 V
+  (the top of the plan's range) and one at 0.75 V (the floor of the NMOS pair), through ten conversions
+  12.5 ns apart. In each window the ramp falls from its top to its start level in the first 0.3 ns, holds, and
+  rises at the corner's slope from the end of the reset. The ramps start 5, 0.3, 2, 0.3, 5, 1, 0.5 and 3 ns
+  before the crossing, so that each length follows a different one, and the ninth starts 30 mV above Vref. In
+  the tenth the 0.75 V comparator's ramp stands 0.3 V above its Vref when the reset ends, for the delay at a
+  large overdrive, taken from the end of the reset. The 0.90 V ramp stays at its top in that period, because
+  0.3 V above its own Vref would exceed the ss supply, and its tenth conversion is not read. Between
   conversions the ramp stops 0.1 V below VDD, so at ss the 0.90 V comparator's ramp stops 1.55 ns after the
-  crossing, before the comparator has decided. The delay runs from the crossing to OUT at VDD/2, the
-  saturated delay from the end of the reset, and the restore time from the start of the reset until OUT
-  and X are both back above 90 % of VDD. The reset holds Q high, so OUT high also means that P is low and
-  hence that YB is high and Y cleared. The power is the mean supply current over one period, the bias
-  current included.
-- comparator_kickback (benches/comparator_kickback.sp) puts a second comparator behind 15 kOhm on Vref and
-  on a ramp node of 856 fF charged by a current, as sample_ramp makes it. It reports the largest
-  disturbance of Vref over a period and at the crossing, the ramp's largest distance from its straight line
-  up to half a nanosecond after OUT falls, and the shift of the edge against the comparator with ideal
-  sources.
-- comparator_offset (benches/comparator_offset.sp) sweeps INN across a 0.90 V INP and reports the
-  difference at which Y rises through VDD/2. Y is read rather than OUT, because a DC solution may start
-  with the latch set.
+  crossing, before the comparator has decided. The delay runs from the crossing to OUT at VDD/2, the saturated
+  delay from the end of the reset, and the restore time from the start of the reset until OUT and X are both
+  back above 90 % of VDD. The reset holds Q high, so OUT high also means that P is low and hence that YB is
+  high and Y cleared. The power is the mean supply current over one period, the bias current included.
+- comparator_kickback (benches/comparator_kickback.sp) runs two conversions 12.5 ns apart and measures the
+  second. Beside a comparator on ideal sources it puts a second comparator behind 15 kOhm on Vref, a quarter
+  of the plan's 60 kOhm tap string, and on a ramp node of 856 fF (the extracted node at tt) charged by a
+  current, as sample_ramp makes it. That node is held at its start level during the reset. Both ramps start
+  2 ns before they cross 0.90 V, and the charged ramp runs on to 50 mV above VDD, so that it is still straight
+  half a nanosecond after the edge at ss. The bench reports the largest disturbance of Vref over a period and
+  at the crossing, the ramp's largest distance from its straight line up to half a nanosecond after OUT falls,
+  and the shift of the edge against the comparator with ideal sources.
+- comparator_offset (benches/comparator_offset.sp) holds RST_B high and sweeps INN upward across a 0.90 V INP
+  in 0.05 mV steps. It reports INN less INP where Y, the threshold stage's output, rises through VDD/2. Y is
+  read rather than OUT, because a DC solution may start with the latch set.
 
-gibladder.comparators reads the delay and kickback waveforms. The delay and kickback figures are from commit
-702be71, the offset figures from 483e1c4, which only moved the offset bench from OUT to Y. The layout is the
-same in both.
+gibladder.benches.comparator reads the delay and kickback waveforms. The delay and kickback figures are from
+commit 702be71, the offset figures from 483e1c4, which only moved the offset bench from OUT to Y. The layout
+is the same in both. The delay bench had nine conversions at 702be71. The tenth, at a large overdrive, was
+added at 701ef9d, and its delay is in the characterisation records of gibladder/converter/records, not in the
+table below.
 
 ==========================================  ==============  ==============  ==============  ======
 figure                                      tt              ss              ff              target
@@ -685,11 +699,11 @@ Two targets are missed, and each is listed in signoff/pending with its figures:
 Checks
 ~~~~~~
 
-tests/test_comparators.py runs the measurement code on synthetic waveforms: an output that never falls, a
-ramp that never crosses, an output that falls before the crossing or is not restored by the end of the
-reset, the wrong number of resets, unequal spreads, saturated delays and restore times in both orders, and
-garbled, short and missing files, each of which must fail. tests/test_comparator.py checks the block's
-netlist and holds two hand figures:
+tests/test_comparator_reader.py runs the measurement code on synthetic waveforms: an output that never falls, a
+ramp that never crosses, an output that falls before the crossing or is not restored by the end of the reset,
+the wrong number of resets, unequal spreads, saturated delays and restore times in both orders, and garbled,
+short and missing files, each of which must fail. tests/test_comparator.py checks the block's netlist and holds
+two hand figures:
 
 - The offset sigma of 40 seeds on the schematic at tt (4.12 mV) against the Pelgrom estimate from the kit's
   mismatch constants, 3.90 mV from the pair and 2.20 mV from the load referred by gm_p / gm_n = 1.03, 4.51
@@ -778,16 +792,21 @@ Two benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BEN
 signoff 1.6c, at commit 0f38513). The layout has changed since only where the OFFSET columns stopped
 0.1 um past the top edge.
 
-- offset_sweep (benches/offset_trim_sweep.sp) takes one operating point per word, with the OFFSET inputs at
-  0 or VDD, and reports each word's Vref over VDD, the smallest and largest step between neighbouring
-  words, whether every step rises, VDD less Vref at word 15 and the supply power. offset_steps reads the
-  same deck and reports every step, for the mismatch run.
+- offset_sweep (benches/offset_trim_sweep.sp) takes one operating point per word, with the OFFSET inputs
+  at 0 or VDD. Its file holds the word that the sources actually apply, read back from their voltages,
+  beside the supply, Vref and the supply current. The bench reports each word's Vref over VDD, the smallest
+  and largest step between neighbouring words, whether every step rises, VDD less Vref at word 15 and the
+  supply power. offset_steps reads the same deck and reports every step, for the mismatch run.
 - offset_kick (benches/offset_trim_kick.sp) feeds the extracted comparator's INP from the block at word 8,
-  with a ramp made as sample_ramp makes it (856 fF charged at the corner's slope, the sampling window as
-  the reset). Five conversions run 12.5 ns apart, the ramps starting 5, 0.3, 2, 0.3 and 5 ns before the
-  crossing. The Vref error is Vref less its value at the operating point, taken where the ramp crosses it
-  in conversions 2 to 5, after a decision of the comparator. The peak is the largest such difference
-  over those conversions.
+  with a ramp on INN made as sample_ramp makes it (856 fF, the extracted node at tt, charged at the corner's
+  slope, the sampling window as the reset). The ramp node is held at its start level during the reset. Vref at
+  the operating point that starts the transient is the undisturbed level, because the comparator's gate draws
+  no DC current. Five conversions run 12.5 ns apart, the ramps starting 5, 0.3, 2, 0.3 and 5 ns before the
+  crossing, so that each length follows a different one. The first conversion is the start-up. The run ends
+  1 ns after the fifth crossing, before the comparator decides, because only the decisions ahead of a crossing
+  move Vref at it. The Vref error is Vref less its value at the operating point, taken where the ramp crosses
+  it in conversions 2 to 5, after a decision of the comparator. The peak is the largest such difference over
+  those conversions.
 
 =====================================  ==============  ==============  ==============  ==================
 figure                                 tt              ss              ff              target
@@ -819,12 +838,12 @@ from 225.9 mV to 228.6 mV.
 Checks
 ~~~~~~
 
-tests/test_trims.py runs the measurement code on synthetic files: a missing, repeated, fractional or
-unknown word, a word never run, a falling step (which reports monotonic = 0 and names the words, exiting 0
-so that the row fails on its figure), unequal steps with the smallest and the largest first and last, a
-supply that moves, a supply current that is not positive, and garbled, truncated and missing files. For the
-kick it adds the wrong number of resets, a ramp that never crosses or starts above Vref, no decision before
-a judged crossing and a reference level that moves. tests/test_offset_trim.py holds these figures:
+tests/test_offset_trim_reader.py runs the measurement code on synthetic files: a missing, repeated, fractional
+or unknown word, a word never run, a falling step (which reports monotonic = 0 and names the words, exiting 0 so
+that the row fails on its figure), unequal steps with the smallest and the largest first and last, a supply that
+moves, a supply current that is not positive, and garbled, truncated and missing files. For the kick it adds the
+wrong number of resets, a ramp that never crosses or starts above Vref, no decision before a judged crossing and
+a reference level that moves. tests/test_offset_trim.py holds these figures:
 
 - The select logic of the netlist evaluated as gates, apart from any simulation: each of the 16 words turns
   on its own tap's switch alone, with the two gates of every switch in opposite senses, and the taps reach

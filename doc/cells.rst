@@ -273,8 +273,9 @@ The registered cell has 4 rows of 14 positions between the dummies, 54 devices, 
 dummies, and it is 39.5 um by 34.6 um. Its placement is committed as a test case.
 
 The ratio bench (benches/mirror_array_ratio.sp) sinks 10 uA from REF and holds every output at one voltage
-that sweeps the ramp's range, 0.5 V to 0.9 V. It reports, for each output, the largest error of the output
-current against units_k / 5 times the reference current over the sweep.
+that sweeps the ramp's range, 0.5 V to 0.9 V, each output through its own zero-volt source that reads its
+current. It reports, for each output, the largest error of the output current against units_k / 5 times
+the reference current over the sweep.
 
 =======  ======================  =====================  ===============  ==============
 corner   worst ratio error (%)   error at 0.5 V (%)     at 0.9 V (%)     VSG of REF (mV)
@@ -377,8 +378,9 @@ rows           2                                1 to 16
 =============  ===============================  =============
 
 The cell is 11.5 um by 12.1 um. The offset bench (benches/diff_pair_offset.sp) runs the pair from a 20 uA
-tail with INN at 0.8 V and both drains held at VDD - 0.3 V. It steps INP across INN in 0.05 mV steps and
-reports the difference at which the two drain currents are equal. Without mismatch the offset is below
+tail with INN at 0.8 V and both drains held at VDD - 0.3 V by one source, each drain through its own
+zero-volt source that reads its current. It steps INP from 30 mV below INN to 30 mV above in 0.05 mV steps
+and reports the difference at which the two drain currents are equal. Without mismatch the offset is below
 1e-7 mV at all three corners, so the extracted layout adds no systematic offset at DC. With 40 mismatch
 samples at tt (``signoff sim signoff/pulse_adc.toml pair_offset --corner tt --samples 40``), the offset
 ranges from -10.9 mV to +7.3 mV with a sigma of 4.93 mV.
@@ -447,7 +449,8 @@ cmim_pair        4 + 4 of 5.0     53.9 x 29.3    600 um2 [#]_     1,578 um2
 
 The capacitance bench (benches/cmim_array_capacitance.sp) drives each top plate with 1 V AC at 1 MHz with
 its bottom plate at ground, and reports the capacitance from the source current. A second copy of each
-cell has both plates on one source, so only their capacitance to the substrate carries current.
+cell has both plates on one source, so only their capacitance to the substrate carries current. The bench
+prints every figure in fF, the second copy's as the bottom plate's parasitic.
 
 =======  ================  ================  ==================  ==================
 corner   cmim_array (fF)   its plates to     cmim_decoupler      its plates to
@@ -515,9 +518,9 @@ drawn by guard_ring, and every segment's substrate terminal is VSS. The cell is 
 We draw every segment straight (b = 0), so the trap of a bent resistor's length does not arise.
 
 The tap bench (benches/rppd_string_taps.sp) puts the corner's VDD on TOP with BOT and VSS at ground and
-reports, for each tap, its ratio to v(TOP) less (45 + k) / 75, in ppm, and the tap with the largest error.
-It prints only the errors, because signoff sim shortens a summary of more than 30 figures, and a ratio is
-its ideal value plus its error.
+reports, for each tap, its ratio to v(TOP) less (45 + k) / 75, in ppm, and the tap with the largest error
+magnitude. It prints only the errors, because signoff sim shortens a summary of more than 30 figures, and a
+ratio is its ideal value plus its error.
 
 =======  ==================  ===================  ============
 corner   TAP0 error (ppm)    TAP15 error (ppm)    worst tap

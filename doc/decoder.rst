@@ -20,7 +20,7 @@ Views
 ========================================  ==========================================================================
 view                                      contents
 ========================================  ==========================================================================
-gibladder.decoder                         ``decode`` for one word (a 16-character string or an integer with bit k
+gibladder.converter.decoder               ``decode`` for one word (a 16-character string or an integer with bit k
                                           for latch k), ``decode_words`` for a numpy integer array
 verilog/decoder.v                         behavioural module, ``word[15:0]`` in, ``code[4:0]`` and ``flag`` out
 verilog/decoder_tb.v                      Icarus testbench that prints every word with its code and flag
@@ -34,12 +34,12 @@ for a word with an unknown or floating bit.
 Check
 -----
 
-``python3 -m gibladder.decoder_check`` runs in ``make test``. It decodes all 65,536 words with the scalar
-form and compares them with the rule written from the codes' side (the one word of each code), with the
+``python3 -m gibladder.converter.decoder_check`` runs in ``make test``. It decodes all 65,536 words with the
+scalar form and compares them with the rule written from the codes' side (the one word of each code), with the
 vectorised form and with the Icarus run of verilog/decoder_tb.v, word by word in code and flag. It also
-confirms that exactly 32 words decode without the flag, one for each code. A missing tool or source, a
-failed compile and an Icarus output that is truncated, out of order or garbled fail the check. The planted
-fault decoder_tap_swap swaps latches 6 and 7 in gibladder.decoder and makes six words differ.
+confirms that exactly 32 words decode without the flag, one for each code. A missing tool or source, a failed
+compile and an Icarus output that is truncated, out of order or garbled fail the check. The planted fault
+decoder_tap_swap swaps latches 6 and 7 in gibladder.converter.decoder and makes six words differ.
 
 Valid words
 -----------

@@ -3,10 +3,10 @@ Time-domain model
 
 The converter's codes follow from a handful of times: when the ramp crosses Vref, how long the comparator
 takes to decide, where the input pulse lands against the 16 reference pulses, and how much overlap a latch
-needs. gibladder.model computes those times for any input and trim pair from a characterisation record of
-each corner, decodes the latch word with gibladder.decoder, and derives the linearity and FFT figures of the
-specification from them. Until tdc_core and front_end are drawn, the records come from the block benches, so
-every figure below is a prediction from block benches and not a sign-off.
+needs. gibladder.converter.model computes those times for any input and trim pair from a characterisation
+record of each corner, decodes the latch word with gibladder.converter.decoder, and derives the linearity and
+FFT figures of the specification from them. Until tdc_core and front_end are drawn, the records come from the
+block benches, so every figure below is a prediction from block benches and not a sign-off.
 
 Conversion
 ----------
@@ -72,12 +72,12 @@ centred on 0.19 V, each sample converted after the one before it (the first afte
 Calibration
 -----------
 
-gibladder.calibration runs the slow ramp at every GAIN and OFFSET pair with a 0.25 mV step and bisects T_1 and
-T_31. Among the pairs with a full scale of at least 305 mV and both transitions at least 0.25 LSB inside
-0.02 V to 0.36 V, it takes the largest full scale. When no pair qualifies it returns the pair that misses the
-three targets by the fewest volts in all, with trim_in_range = 0. A transition the ramp does not see is then
-continued along a line through the ones it does see, so that a pair far out of range still has a distance.
-A word outside 0 to 15 is an error.
+gibladder.converter.calibration runs the slow ramp at every GAIN and OFFSET pair with a 0.25 mV step and
+bisects T_1 and T_31. Among the pairs with a full scale of at least 305 mV and both transitions at least 0.25
+LSB inside 0.02 V to 0.36 V, it takes the largest full scale. When no pair qualifies it returns the pair that
+misses the three targets by the fewest volts in all, with trim_in_range = 0. A transition the ramp does not
+see is then continued along a line through the ones it does see, so that a pair far out of range still has a
+distance. A word outside 0 to 15 is an error.
 
 The reset words are GAIN 2 and OFFSET 15, the pair that calibration picks at tt. The top OFFSET word is already
 the one that tt needs.
@@ -85,9 +85,9 @@ the one that tt needs.
 Records
 -------
 
-gibladder/records/tt.toml, ss.toml and ff.toml are written by ``python3 -m gibladder.characterise`` from the
-post outputs of ``signoff sim`` that ``make figures`` keeps in build/figures/. Each section names its bench,
-corner and commit.
+gibladder/converter/records/tt.toml, ss.toml and ff.toml are written by
+``python3 -m gibladder.converter.characterise`` from the post outputs of ``signoff sim`` that ``make figures``
+keeps in build/figures/. Each section names its bench, corner and commit.
 
 ================  ======================  =====================================================================
 section           bench                   contents

@@ -1,7 +1,8 @@
 import argparse
 import sys
 
-from . import decoder, library, model, sim, study
+from . import library, sim
+from .converter import decoder, model, study
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gibladder import characterise, model
+from gibladder.converter import characterise, model
 
 
 def outputs(corner="tt"):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from gibladder import comparators, kit, sim
+from gibladder import kit, sim
+from gibladder.benches import comparator
 from gibladder.cell import hierarchy
 from gibladder.library import lookup
 from test_matched_hand_calc import SAMPLES, pelgrom_offset_sigma_mv, threshold_area_constant
@@ -143,7 +144,7 @@ def schematic_delay(tmp_path_factory):
     """Figures of the delay bench on the schematic at tt."""
     folder = tmp_path_factory.mktemp("comparator_delay")
     sim.run((ROOT / "benches/comparator_delay.sp").read_text(), netlists(), folder)
-    return comparators.delay(folder / comparators.DELAY_FILE)
+    return comparator.delay(folder / comparator.DELAY_FILE)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
@@ -243,7 +244,7 @@ def test_power_against_the_static_current(schematic_delay, tmp_path):
 
 def test_vref_kick_against_the_input_capacitance(tmp_path):
     sim.run((ROOT / "benches/comparator_kickback.sp").read_text(), netlists(), tmp_path / "kick")
-    figures = comparators.kickback(tmp_path / "kick" / comparators.KICKBACK_FILE)
+    figures = comparator.kickback(tmp_path / "kick" / comparator.KICKBACK_FILE)
     _, input_ff = static_point(tmp_path / "static")
 
     # Near the crossing the tail follows the common mode at half the ramp's slope, so the INP gate draws

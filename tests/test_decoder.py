@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gibladder import decoder_check
-from gibladder.decoder import ALL_ONES, WORDS, Decoded, decode, decode_words, word_text, word_value
-from gibladder.decoder_check import Unusable, read_icarus, run_icarus
+from gibladder.converter import decoder_check
+from gibladder.converter.decoder import ALL_ONES, WORDS, Decoded, decode, decode_words, word_text, word_value
+from gibladder.converter.decoder_check import Unusable, read_icarus, run_icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -254,7 +254,7 @@ def test_tap_swap_fault_is_caught(tmp_path):
     patched = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=tmp_path, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
-    check = subprocess.run([sys.executable, "-m", "gibladder.decoder_check"], cwd=tmp_path,
+    check = subprocess.run([sys.executable, "-m", "gibladder.converter.decoder_check"], cwd=tmp_path,
                            capture_output=True, text=True)
     assert check.returncode == 1, check.stdout + check.stderr
     assert "python decoder against verilog/decoder.v in Icarus: 6 of 65536 words differ" in check.stdout

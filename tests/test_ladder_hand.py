@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gibladder import pulses, sim
+from gibladder import sim
+from gibladder.benches import reference_time_generator
 from gibladder.library import lookup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,16 +42,16 @@ def ladder(tmp_path_factory):
     printed = sim.run(measured_deck((ROOT / BLOCK_BENCH).read_text()), [lookup(name).spice() for name in CELLS],
                       folder, corner="tt")
     vdd = sim.corners()["tt"]["vdd"]
-    time, signals = pulses.read(folder / pulses.FILE_NAME)
+    time, signals = reference_time_generator.read(folder / reference_time_generator.FILE_NAME)
     return {"printed": printed, "time": time, "signals": signals, "vdd": vdd,
-            "figures": pulses.measure(time, signals, vdd)}
+            "figures": reference_time_generator.measure(time, signals, vdd)}
 
 
 def widths_ps(time, signals, vdd):
     """Widths of REF[15] ... REF[0] in ps, taken with the pulse finder that the figures use."""
     time_ps = time * 1e12
-    clock_edge = pulses.crossings(time_ps, signals[pulses.CLOCK], vdd / 2, rising=True)[0]
-    edges = [pulses.pulse(time_ps, signals[f"ref{tap}"], vdd / 2, clock_edge, f"ref{tap}") for tap in pulses.TAPS]
+    clock_edge = reference_time_generator.crossings(time_ps, signals[reference_time_generator.CLOCK], vdd / 2, rising=True)[0]
+    edges = [reference_time_generator.pulse(time_ps, signals[f"ref{tap}"], vdd / 2, clock_edge, f"ref{tap}") for tap in reference_time_generator.TAPS]
     return np.array([end - start for start, end in edges])
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from gibladder import calibration, model
+from gibladder.converter import calibration, model
 from model_records import CURRENT, SLOPE, TAP, ideal_text
 
 LSB_PS = TAP / 2

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from gibladder import calibration, model, study
+from gibladder.converter import calibration, model, study
 from model_records import SLOPE, ideal_text
 
 SUPPLIES = {"ss": 1.08, "tt": 1.2, "ff": 1.32}

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from gibladder import sim, trims
+from gibladder import sim
+from gibladder.benches import offset_trim
 from gibladder.cell import hierarchy
 from gibladder.library import lookup
 
@@ -43,20 +44,20 @@ def segment(string):
 def sweep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("offset_sweep")
     run(SWEEP_BENCH.read_text(), hierarchy("offset_trim"), folder)
-    return folder / trims.SWEEP_FILE
+    return folder / offset_trim.SWEEP_FILE
 
 
 # One segment more or less below a tap moves it by 1.35 % of VDD, and a reversed word order moves word 3 to the
 # tap of word 12, so both fall far outside the 0.5 % allowed.
 def test_sweep_against_the_segment_counts(sweep):
-    figures, steps = trims.sweep(sweep), trims.steps(sweep)
+    figures, steps = offset_trim.sweep(sweep), offset_trim.steps(sweep)
     assert figures["ratio_3"] == pytest.approx((BOTTOM + 3) / SEGMENTS, rel=0.005)
     assert steps["step_7_mv"] == pytest.approx(VDD / SEGMENTS * 1e3, rel=0.005)
     assert figures["monotonic"] == 1
 
 
 def test_power_against_the_segment_resistance(sweep, tmp_path):
-    power = trims.sweep(sweep)["power_uw"] * 1e-6
+    power = offset_trim.sweep(sweep)["power_uw"] * 1e-6
     found = sim.run(SEGMENT_BENCH.read_text(), [segment(lookup("vref_string"))], tmp_path)
     ohms, = sim.need(found, "segment_ohm")
     estimate = VDD ** 2 / (SEGMENTS * ohms)
@@ -74,7 +75,7 @@ def kicks(tmp_path_factory):
     folders = {name: tmp_path_factory.mktemp(f"offset_kick_{name}") for name in decks}
     with ThreadPoolExecutor(len(decks)) as pool:
         list(pool.map(lambda name: run(decks[name], cells, folders[name]), decks))
-    return {name: trims.kick(folder / trims.KICK_FILE) for name, folder in folders.items()}
+    return {name: offset_trim.kick(folder / offset_trim.KICK_FILE) for name, folder in folders.items()}
 
 
 def test_kick_error_below_its_peak(kicks):

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from gibladder import comparators
+from gibladder.benches import comparator as reader
 
 VDD = 1.2
 EDGE = 0.04                     # ns, every edge is linear over this and centred on its 50% point
@@ -123,15 +123,15 @@ def delay_file(path, widths=None, glitch=None, end=None, **changes):
     falls = [START + index * PERIOD for index in range(CONVERSIONS)]
     rises = [fall + widths.get(index + 1, WINDOW) for index, fall in enumerate(falls)]
     waves = {"supply": [[(0, VDD), (1, VDD)]], "reset_b": [reset_wave(falls, rises, glitch)]}
-    for side in comparators.SIDES:
+    for side in reader.SIDES:
         options = {name[:-3]: value for name, value in changes.items() if name.endswith(f"_{side}")}
         waves.update(comparator(falls, rises, side, **options))
     time, signals = sample(waves, START + CONVERSIONS * PERIOD if end is None else end)
-    return write(path, time, {name: signals[name] for name in comparators.DELAY_SIGNALS})
+    return write(path, time, {name: signals[name] for name in reader.DELAY_SIGNALS})
 
 
 def delay(tmp_path, **changes):
-    return comparators.delay(delay_file(tmp_path / comparators.DELAY_FILE, **changes))
+    return reader.delay(delay_file(tmp_path / reader.DELAY_FILE, **changes))
 
 
 # DELAY FIGURES
@@ -272,15 +272,15 @@ def garbled(path, change):
     ("short", "has 12 fields, not 13"),
 ])
 def test_delay_refuses_a_garbled_file(tmp_path, change, message):
-    path = garbled(delay_file(tmp_path / comparators.DELAY_FILE), change)
+    path = garbled(delay_file(tmp_path / reader.DELAY_FILE), change)
     with pytest.raises(ValueError, match=message):
-        comparators.delay(path)
-    assert comparators.main(["delay", str(path)]) == 1
+        reader.delay(path)
+    assert reader.main(["delay", str(path)]) == 1
 
 
 def test_delay_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError, match="cannot read the waveform file"):
-        comparators.delay(tmp_path / "comparator_delay.txt")
+        reader.delay(tmp_path / "comparator_delay.txt")
 
 
 # KICKBACK BENCH
@@ -318,11 +318,11 @@ def kickback_file(path, lead_b=2.0, delay_b=DELAY_B, kicks=(0.003, -0.007), sile
         "level_b": [[(0, level), (1, level)]],
     }
     time, signals = sample(waves, end)
-    return write(path, time, {name: signals[name] for name in comparators.KICKBACK_SIGNALS})
+    return write(path, time, {name: signals[name] for name in reader.KICKBACK_SIGNALS})
 
 
 def kickback(tmp_path, **changes):
-    return comparators.kickback(kickback_file(tmp_path / comparators.KICKBACK_FILE, **changes))
+    return reader.kickback(kickback_file(tmp_path / reader.KICKBACK_FILE, **changes))
 
 
 def test_kickback_figures_by_hand(tmp_path):
@@ -358,22 +358,22 @@ def test_kickback_fails_clearly(tmp_path, changes, message):
 
 
 def test_kickback_refuses_a_missing_column(tmp_path):
-    path = kickback_file(tmp_path / comparators.KICKBACK_FILE)
+    path = kickback_file(tmp_path / reader.KICKBACK_FILE)
     path.write_text(path.read_text().replace("vref_b", "vref", 1))
     with pytest.raises(ValueError, match="no column for VREF_B"):
-        comparators.kickback(path)
+        reader.kickback(path)
 
 
 # COMMAND LINE
 def test_command_reads_the_run_folder(tmp_path, monkeypatch, capsys):
-    delay_file(tmp_path / comparators.DELAY_FILE)
-    kickback_file(tmp_path / comparators.KICKBACK_FILE)
+    delay_file(tmp_path / reader.DELAY_FILE)
+    kickback_file(tmp_path / reader.KICKBACK_FILE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert comparators.main(["delay"]) == 0
+    assert reader.main(["delay"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 51 and lines[0] == "delay_hi_ps = 158.000" and "power_uw = 26.016" in lines
     assert "saturated_far_delay_lo_ps = 105.000" in lines and lines[-1] == "delay_lo_8_ps = 187.000"
-    assert comparators.main(["kickback"]) == 0
+    assert reader.main(["kickback"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "delay_b_ps = 190.000"
 
 
@@ -383,7 +383,7 @@ def test_command_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     (["power"], "invalid choice"),
 ])
 def test_command_fails_without_its_inputs(root, arguments, message):
-    result = subprocess.run([sys.executable, "-m", "gibladder.comparators", *arguments], capture_output=True,
+    result = subprocess.run([sys.executable, "-m", "gibladder.benches.comparator", *arguments], capture_output=True,
                             text=True, cwd=root, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1 and result.stdout == ""
     assert len(result.stderr.splitlines()) == 1 and message in result.stderr

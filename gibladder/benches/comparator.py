@@ -3,9 +3,8 @@ import sys
 
 import numpy as np
 
-from .latches import first_after, run_folder
-from .pulses import Parser, check_supply, crossings, read, report
-from .ramps import constant
+from .waveforms import (RESTORED, Parser, at, constant, crossings, first_after, measured_supply, output_fall, read,
+                        report, resets, run_folder, until)
 
 DELAY_FILE = "comparator_delay.txt"
 KICKBACK_FILE = "comparator_kickback.txt"
@@ -20,7 +19,6 @@ FAR_SIDE = "lo"
 FAR_ABOVE = 0.25                # V, the least the far ramp must stand above its level at the reset rise
 KICKBACK_RESETS = 2
 POWER_PERIOD = 5                # from the fifth reset fall to the sixth
-RESTORED = 0.9                  # of the supply, the level at which OUT and x count as restored
 SLOPE_STEP = 0.1e-9             # s either side of the crossing over which the slope is read
 FIT_START = 0.2e-9              # s after the reset rise
 FIT_END = 0.3e-9                # s before the crossing of ramp_b
@@ -34,10 +32,6 @@ def label(signal):
     return NAMES.get(signal, signal.upper())
 
 
-def at(time, values, moment):
-    return float(np.interp(moment, time, values))
-
-
 def stretch(time, values, start, stop):
     """Samples from start to stop with the values at both ends interpolated."""
     inside = (time > start) & (time < stop)
@@ -45,30 +39,7 @@ def stretch(time, values, start, stop):
     return moments, np.interp(moments, time, values)
 
 
-def supply(signals, path):
-    vdd = constant(signals["supply"], "supply", path)
-    check_supply(vdd)
-    return vdd
-
-
-# RESETS
-def resets(time, reset_b, vdd, count, path):
-    """Falls and rises of RST_B through half the supply, exactly count of each, every fall before its rise."""
-    falls = crossings(time, reset_b, vdd / 2, rising=False)
-    rises = crossings(time, reset_b, vdd / 2, rising=True)
-    if falls.size != count:
-        raise ValueError(f"RST_B falls {falls.size} times in {path}, not {count}")
-    if rises.size != count or np.any(rises <= falls) or np.any(falls[1:] <= rises[:-1]):
-        raise ValueError(f"RST_B in {path} does not rise once after each of its {count} falls "
-                         f"({rises.size} rises)")
-    return falls, rises
-
-
 # ONE CONVERSION
-def until(stop):
-    return f" and before it falls again at {stop * 1e9:.3f} ns" if math.isfinite(stop) else ""
-
-
 def crossing(time, ramp, level, rise, stop, name, conversion):
     """First rise of the ramp through the level after the reset rise and before stop."""
     start = at(time, ramp, rise)
@@ -82,24 +53,11 @@ def crossing(time, ramp, level, rise, stop, name, conversion):
     return float(found)
 
 
-def output_fall(time, out, vdd, rise, stop, name, conversion):
-    """First fall of OUT through half the supply after the reset rise; OUT must be restored at the rise."""
-    start = at(time, out, rise)
-    if start < RESTORED * vdd:
-        raise ValueError(f"{label(name)} is not restored when RST_B rises at {rise * 1e9:.3f} ns (conversion "
-                         f"{conversion}): it is at {start:.4f} V, below {RESTORED:.0%} of the supply")
-    found = first_after(crossings(time, out, vdd / 2, rising=False), rise, stop)
-    if found is None:
-        raise ValueError(f"{label(name)} never falls after RST_B rises at {rise * 1e9:.3f} ns{until(stop)} "
-                         f"(conversion {conversion})")
-    return float(found)
-
-
 def decision(time, ramp, level, out, vdd, rise, stop, conversion):
     """The ramp's crossing and OUT's fall after the reset rise, each a (values, name) pair; OUT must fall after
     the crossing."""
     cross = crossing(time, ramp[0], level, rise, stop, ramp[1], conversion)
-    edge = output_fall(time, out[0], vdd, rise, stop, out[1], conversion)
+    edge = output_fall(time, out[0], vdd, rise, stop, label(out[1]), conversion)
     if edge <= cross:
         raise ValueError(f"{label(out[1])} falls {(cross - edge) * 1e12:.3f} ps before {label(ramp[1])} crosses "
                          f"the level in conversion {conversion}")
@@ -150,7 +108,7 @@ def comparator(time, signals, side, vdd, falls, rises, path):
                 raise ValueError(f"{label(ramp_name)} is at {start:.4f} V when RST_B rises at {rise * 1e9:.3f} ns "
                                  f"in the saturated conversion ({conversion}), not above the level of "
                                  f"{level:.4f} V")
-            saturated = output_fall(time, out, vdd, rise, stop, out_name, conversion) - rise
+            saturated = output_fall(time, out, vdd, rise, stop, label(out_name), conversion) - rise
             continue
 
         # FAR ABOVE THE LEVEL
@@ -161,7 +119,7 @@ def comparator(time, signals, side, vdd, falls, rises, path):
                     raise ValueError(f"{label(ramp_name)} is at {start:.4f} V when RST_B rises at "
                                      f"{rise * 1e9:.3f} ns in conversion {conversion}, less than "
                                      f"{FAR_ABOVE * 1e3:.0f} mV above the level of {level:.4f} V")
-                far = output_fall(time, out, vdd, rise, stop, out_name, conversion) - rise
+                far = output_fall(time, out, vdd, rise, stop, label(out_name), conversion) - rise
             continue
 
         # DELAY AND SLOPE
@@ -189,7 +147,7 @@ def comparator(time, signals, side, vdd, falls, rises, path):
 
 def delay(path):
     time, signals = read(path, DELAY_SIGNALS, label)
-    vdd = supply(signals, path)
+    vdd = measured_supply(signals, path)
     falls, rises = resets(time, signals["reset_b"], vdd, DELAY_RESETS, path)
     found = {side: comparator(time, signals, side, vdd, falls, rises, path) for side in SIDES}
     windows = rises - falls
@@ -222,7 +180,7 @@ def delay(path):
 # KICKBACK BENCH
 def kickback(path):
     time, signals = read(path, KICKBACK_SIGNALS, label)
-    vdd = supply(signals, path)
+    vdd = measured_supply(signals, path)
     level_a, level_b = (constant(signals[name], name, path) for name in ("level_a", "level_b"))
     falls, rises = resets(time, signals["reset_b"], vdd, KICKBACK_RESETS, path)
     fall, rise = falls[-1], rises[-1]
@@ -247,7 +205,7 @@ def kickback(path):
     undisturbed = start + (level_b - offset) / rate
 
     # DELAY OF B
-    edge_b = output_fall(time, signals["out_b"], vdd, rise, math.inf, "out_b", conversion)
+    edge_b = output_fall(time, signals["out_b"], vdd, rise, math.inf, label("out_b"), conversion)
     if edge_b <= undisturbed - EARLY:
         raise ValueError(f"OUT_B falls {(undisturbed - edge_b) * 1e12:.3f} ps before the undisturbed crossing of "
                          f"RAMP_B, more than {EARLY * 1e12:.0f} ps early")
@@ -271,7 +229,7 @@ def kickback(path):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = Parser(prog="python3 -m gibladder.comparators",
+    parser = Parser(prog="python3 -m gibladder.benches.comparator",
                     description="Delay, reset, power and kickback of the comparator from ngspice wrdata files.")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
     delay_bench = benches.add_parser("delay", help="delay, saturated delay, restore and power of two comparators")
@@ -285,7 +243,7 @@ def main(argv=None):
             return delay(arguments.file or run_folder() / DELAY_FILE)
         return kickback(arguments.file or run_folder() / KICKBACK_FILE)
 
-    return report("comparators", measured, lambda name, value: f"{value:.3f}")
+    return report("comparator", measured, lambda name, value: f"{value:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from gibladder import ramps
+from gibladder.benches import sample_ramp
 
 VDD = 1.2
 STEP = 5e-12
@@ -48,8 +48,8 @@ def settling_run(folder, vin, residue, tau=1e-9, away=False):
 
 def held_file(folder, inputs=INPUTS, step=0.005):
     inputs = np.array(inputs)
-    write(folder / ramps.STEP_FILE, {"v-sweep": inputs, "vin": inputs, "settled": inputs + V_SG + step})
-    return write(folder / ramps.HELD_FILE, {"v-sweep": inputs, "vin": inputs, "settled": inputs + V_SG})
+    write(folder / sample_ramp.STEP_FILE, {"v-sweep": inputs, "vin": inputs, "settled": inputs + V_SG + step})
+    return write(folder / sample_ramp.HELD_FILE, {"v-sweep": inputs, "vin": inputs, "settled": inputs + V_SG})
 
 
 def settling_files(folder, residues, **options):
@@ -58,7 +58,7 @@ def settling_files(folder, residues, **options):
 
 
 def settle(folder, paths):
-    return ramps.settling(paths, folder / ramps.HELD_FILE, folder / ramps.STEP_FILE, VDD)
+    return sample_ramp.settling(paths, folder / sample_ramp.HELD_FILE, folder / sample_ramp.STEP_FILE, VDD)
 
 
 def ramp_run(path, vin, word, bend=0.0, slope=SLOPE, sampled=None, level=LEVEL):
@@ -81,8 +81,8 @@ def gain_file(path, currents=None):
 
 def vtc_folder(folder, word=None, bends=None):
     """Input runs at the word nearest 320 mV for the synthetic slopes, slope runs at GAIN 0, 7 and 15."""
-    gain_file(folder / ramps.VTC_GAIN_FILE)
-    slope_at = {gain: SLOPE * (10 + gain) / 17 for gain in ramps.SLOPE_GAINS}
+    gain_file(folder / sample_ramp.VTC_GAIN_FILE)
+    slope_at = {gain: SLOPE * (10 + gain) / 17 for gain in sample_ramp.SLOPE_GAINS}
     for gain, rate in slope_at.items():
         ramp_run(folder / f"vtc_slope_{gain}.txt", 0.19, gain, slope=rate)
     best = min(range(16), key=lambda gain: abs(SLOPE * (10 + gain) / 17 * 16 * TAP_NS * 1e-9 - 0.32))
@@ -112,7 +112,7 @@ def test_settling_refuses_a_residue_that_does_not_decay(tmp_path):
         settle(tmp_path, paths)
 
 
-@pytest.mark.parametrize("name", [ramps.HELD_FILE, ramps.STEP_FILE])
+@pytest.mark.parametrize("name", [sample_ramp.HELD_FILE, sample_ramp.STEP_FILE])
 def test_settling_refuses_a_missing_settled_file(tmp_path, name):
     paths = settling_files(tmp_path, [0.05] * len(INPUTS))
     (tmp_path / name).unlink()
@@ -220,7 +220,7 @@ def test_settling_refuses_no_runs(tmp_path):
 # VOLTAGE-TO-TIME
 def test_vtc_of_a_straight_ramp(tmp_path):
     folder, best = vtc_folder(tmp_path)
-    figures = ramps.vtc(*paths(folder), VDD)
+    figures = sample_ramp.vtc(*paths(folder), VDD)
     slope = SLOPE * (10 + best) / 17
     assert figures["gain_word"] == best
     assert figures["bow_mv"] == pytest.approx(0, abs=0.01)
@@ -233,8 +233,8 @@ def test_vtc_of_a_straight_ramp(tmp_path):
 
 
 def paths(folder):
-    return (sorted(folder.glob(ramps.VTC_FILES)), sorted(folder.glob(ramps.SLOPE_FILES)),
-            folder / ramps.VTC_GAIN_FILE)
+    return (sorted(folder.glob(sample_ramp.VTC_FILES)), sorted(folder.glob(sample_ramp.SLOPE_FILES)),
+            folder / sample_ramp.VTC_GAIN_FILE)
 
 
 def test_vtc_bow_by_hand(tmp_path):
@@ -242,7 +242,7 @@ def test_vtc_bow_by_hand(tmp_path):
     x + b x^2 = L - s; the bow is the largest distance of that delay from the end-point line, input-referred."""
     bend = 0.3
     folder, best = vtc_folder(tmp_path, bends=[bend] * len(INPUTS))
-    figures = ramps.vtc(*paths(folder), VDD)
+    figures = sample_ramp.vtc(*paths(folder), VDD)
     rise = np.array([LEVEL - vin - V_SG for vin in INPUTS])
     delay = (-1 + np.sqrt(1 + 4 * bend * rise)) / (2 * bend)
     line = delay[0] + (delay[-1] - delay[0]) * (np.array(INPUTS) - INPUTS[0]) / (INPUTS[-1] - INPUTS[0])
@@ -257,7 +257,7 @@ def test_vtc_bow_picks_the_largest_deviation(tmp_path, order):
     first, second = (2, 6) if order == "up" else (6, 2)
     bends[first], bends[second] = 0.2, -0.5
     folder, _ = vtc_folder(tmp_path, bends=bends)
-    figures = ramps.vtc(*paths(folder), VDD)
+    figures = sample_ramp.vtc(*paths(folder), VDD)
     rise = LEVEL - INPUTS[second] - V_SG
     delay = (-1 + np.sqrt(1 - 4 * 0.5 * rise)) / (2 * -0.5)
     assert figures["bow_mv"] == pytest.approx(abs(delay - rise) * 1e3, rel=0.01)
@@ -268,7 +268,7 @@ def test_vtc_points_by_hand(tmp_path):
     slopes = [SLOPE * (10 + best) / 17 * (1 + 0.02 * index) for index in range(len(INPUTS))]
     for index, (vin, rate) in enumerate(zip(INPUTS, slopes)):
         ramp_run(folder / f"vtc_{vin}.txt", vin, best, slope=rate, sampled=vin + V_SG + 0.001 * index)
-    figures = ramps.vtc(*paths(folder), VDD)
+    figures = sample_ramp.vtc(*paths(folder), VDD)
     for index, (vin, rate) in enumerate(zip(INPUTS, slopes)):
         sampled = vin + V_SG + 0.001 * index
         assert figures[f"vin_{index}_v"] == pytest.approx(vin, abs=1e-9)
@@ -283,57 +283,57 @@ def test_vtc_points_come_out_by_input(tmp_path):
     folder, _ = vtc_folder(tmp_path)
     runs, slope_runs, gain = paths(folder)
     shuffled = [runs[index] for index in (4, 8, 0, 6, 2, 7, 1, 5, 3)]
-    figures = ramps.vtc(shuffled, slope_runs, gain, VDD)
+    figures = sample_ramp.vtc(shuffled, slope_runs, gain, VDD)
     assert [figures[f"vin_{index}_v"] for index in range(len(INPUTS))] == pytest.approx(INPUTS, abs=1e-9)
     delays = [figures[f"delay_{index}_ns"] for index in range(len(INPUTS))]
     assert delays == sorted(delays, reverse=True)
-    assert figures == ramps.vtc(runs, slope_runs, gain, VDD)
+    assert figures == sample_ramp.vtc(runs, slope_runs, gain, VDD)
 
 
 @pytest.mark.parametrize("step", [0.5e-6, 2e-6])
 def test_vtc_refuses_runs_at_two_levels(tmp_path, step):
     folder, best = vtc_folder(tmp_path)
     ramp_run(folder / "vtc_0.275.txt", 0.275, best, slope=SLOPE * (10 + best) / 17, level=LEVEL + step)
-    if step < ramps.CONSTANT:
-        assert ramps.vtc(*paths(folder), VDD)["level_v"] == pytest.approx(LEVEL, abs=1e-6)
+    if step < sample_ramp.CONSTANT:
+        assert sample_ramp.vtc(*paths(folder), VDD)["level_v"] == pytest.approx(LEVEL, abs=1e-6)
     else:
         with pytest.raises(ValueError, match=r"levels from 1.020000 V to 1.020002 V, not at one"):
-            ramps.vtc(*paths(folder), VDD)
+            sample_ramp.vtc(*paths(folder), VDD)
 
 
 def test_vtc_refuses_a_word_that_is_not_the_nearest(tmp_path):
     folder, best = vtc_folder(tmp_path, word=3)
     assert best != 3
     with pytest.raises(ValueError, match=f"taken at GAIN 3, but GAIN {best} is nearest"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 @pytest.mark.parametrize("rising, expected", [(True, 2), (False, 13)])
 def test_nearest_word_in_both_orders(rising, expected):
     current = np.arange(10.0, 26.0) if rising else np.arange(25.0, 9.0, -1)
     slope_at_7 = 0.32 * current[7] / (12 * 16e-9)      # 320 mV where the current is 12 units
-    assert ramps.nearest_word(current, slope_at_7, 7, 1e-9)[0] == expected
+    assert sample_ramp.nearest_word(current, slope_at_7, 7, 1e-9)[0] == expected
 
 
 def test_vtc_refuses_a_ramp_that_never_crosses(tmp_path):
     folder, best = vtc_folder(tmp_path)
     ramp_run(folder / "vtc_0.19.txt", 0.19, best, slope=1e6)
     with pytest.raises(ValueError, match="never crosses"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 def test_vtc_refuses_a_node_above_the_level(tmp_path):
     folder, best = vtc_folder(tmp_path)
     ramp_run(folder / "vtc_0.36.txt", 0.36, best, sampled=LEVEL + 0.01)
     with pytest.raises(ValueError, match="already at"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 def test_vtc_refuses_a_missing_slope_run(tmp_path):
     folder, _ = vtc_folder(tmp_path)
     (folder / "vtc_slope_15.txt").unlink()
     with pytest.raises(ValueError, match="no slope run at GAIN 15"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 def test_vtc_refuses_a_crossing_that_comes_later_for_a_higher_input(tmp_path):
@@ -341,26 +341,26 @@ def test_vtc_refuses_a_crossing_that_comes_later_for_a_higher_input(tmp_path):
     for vin in INPUTS:
         ramp_run(folder / f"vtc_{vin}.txt", vin, best, slope=SLOPE * (10 + best) / 17, sampled=0.9 - vin)
     with pytest.raises(ValueError, match="does not come earlier"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 def test_vtc_refuses_two_runs_at_one_input(tmp_path):
     folder, best = vtc_folder(tmp_path)
     ramp_run(folder / "vtc_0.0625.txt", 0.02, best, slope=SLOPE * (10 + best) / 17)
     with pytest.raises(ValueError, match="same input"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 def test_vtc_refuses_runs_at_two_words(tmp_path):
     folder, best = vtc_folder(tmp_path)
     ramp_run(folder / "vtc_0.19.txt", 0.19, (best + 1) % 16)
     with pytest.raises(ValueError, match="not at one"):
-        ramps.vtc(*paths(folder), VDD)
+        sample_ramp.vtc(*paths(folder), VDD)
 
 
 # GAIN RANGE
 def test_gain_range(tmp_path):
-    figures = ramps.gain_range(gain_file(tmp_path / "gain.txt"))
+    figures = sample_ramp.gain_range(gain_file(tmp_path / "gain.txt"))
     assert figures["current_gain0_ua"] == pytest.approx(20)
     assert figures["current_gain15_ua"] == pytest.approx(50)
     assert figures["step_max_pct"] == pytest.approx(10)
@@ -372,14 +372,14 @@ def test_gain_range(tmp_path):
 def test_gain_range_finds_the_largest_step_anywhere(tmp_path, where):
     current = 2e-6 * (20 + np.arange(16.0))
     current[where:] += 2e-6
-    figures = ramps.gain_range(gain_file(tmp_path / "gain.txt", current))
+    figures = sample_ramp.gain_range(gain_file(tmp_path / "gain.txt", current))
     assert figures["step_max_pct"] == pytest.approx(100 * 4 / (2 * (20 + where - 1)), rel=1e-6)
 
 
 def test_gain_range_shows_a_falling_step(tmp_path):
     current = 2e-6 * (10 + np.arange(16.0))
     current[8] = current[7] * 0.95
-    figures = ramps.gain_range(gain_file(tmp_path / "gain.txt", current))
+    figures = sample_ramp.gain_range(gain_file(tmp_path / "gain.txt", current))
     assert figures["step_min_pct"] == pytest.approx(-5)
 
 
@@ -388,12 +388,12 @@ def test_gain_range_refuses_a_missing_word(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(ValueError, match="every GAIN word"):
-        ramps.gain_range(path)
+        sample_ramp.gain_range(path)
 
 
 def test_gain_range_refuses_a_current_of_the_wrong_sign(tmp_path):
     with pytest.raises(ValueError, match="at or below zero"):
-        ramps.gain_range(gain_file(tmp_path / "gain.txt", -2e-6 * (10 + np.arange(16.0))))
+        sample_ramp.gain_range(gain_file(tmp_path / "gain.txt", -2e-6 * (10 + np.arange(16.0))))
 
 
 # MEMORY
@@ -416,7 +416,7 @@ def memory_file(path, delays, inputs=(0.02, 0.02, 0.36, 0.36, 0.02), slope=SLOPE
 
 def test_memory_shift(tmp_path):
     delays = [4e-9, 4e-9, 1e-9, 1.01e-9, 4.02e-9]
-    figures = ramps.memory(memory_file(tmp_path / "memory.txt", delays), VDD)
+    figures = sample_ramp.memory(memory_file(tmp_path / "memory.txt", delays), VDD)
     assert figures["shift_low_mv"] == pytest.approx(0.02e-9 * SLOPE * 1e3, rel=1e-3)
     assert figures["shift_high_mv"] == pytest.approx(-0.01e-9 * SLOPE * 1e3, rel=1e-3)
     assert figures["shift_mv"] == pytest.approx(0.02e-9 * SLOPE * 1e3, rel=1e-3)
@@ -426,7 +426,7 @@ def test_memory_inputs_by_hand(tmp_path):
     """Only the first conversion after a far input counts, so the last one, after 0.36 V, is left out."""
     delays = [1.5e-9, 4.02e-9, 4e-9, 1e-9, 1.01e-9, 4.05e-9]
     path = memory_file(tmp_path / "memory.txt", delays, inputs=(0.3, 0.02, 0.02, 0.36, 0.36, 0.02))
-    figures = ramps.memory(path, VDD)
+    figures = sample_ramp.memory(path, VDD)
     expected = {"shift_low_mv": 0.02e-9 * SLOPE * 1e3, "shift_high_mv": -0.01e-9 * SLOPE * 1e3,
                 "shift_mv": 0.02e-9 * SLOPE * 1e3, "input_low_v": 0.02, "input_high_v": 0.36, "far_low_v": 0.3,
                 "far_high_v": 0.02}
@@ -437,7 +437,7 @@ def test_memory_inputs_by_hand(tmp_path):
 @pytest.mark.parametrize("low, high", [(0.005e-9, -0.02e-9), (-0.02e-9, 0.005e-9)])
 def test_memory_picks_the_largest_shift(tmp_path, low, high):
     delays = [4e-9, 4e-9, 1e-9 + high, 1e-9, 4e-9 + low]
-    figures = ramps.memory(memory_file(tmp_path / "memory.txt", delays), VDD)
+    figures = sample_ramp.memory(memory_file(tmp_path / "memory.txt", delays), VDD)
     assert figures["shift_mv"] == pytest.approx(0.02e-9 * SLOPE * 1e3, rel=1e-3)
 
 
@@ -445,18 +445,18 @@ def test_memory_needs_both_predecessors(tmp_path):
     path = memory_file(tmp_path / "memory.txt", [4e-9, 4e-9, 1e-9, 1e-9, 4e-9], inputs=(0.02, 0.02, 0.36, 0.36,
                                                                                          0.36))
     with pytest.raises(ValueError, match="unpaired: 0.02 V"):
-        ramps.memory(path, VDD)
+        sample_ramp.memory(path, VDD)
 
 
 def test_memory_refuses_a_conversion_that_never_crosses(tmp_path):
     path = memory_file(tmp_path / "memory.txt", [4e-9, 4e-9, 1e-9, 1e-9, 11e-9])
     with pytest.raises(ValueError, match="never crosses"):
-        ramps.memory(path, VDD)
+        sample_ramp.memory(path, VDD)
 
 
 # COMMAND LINE
 def run(*arguments, env=None):
-    return subprocess.run([sys.executable, "-m", "gibladder.ramps", *arguments], capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "gibladder.benches.sample_ramp", *arguments], capture_output=True, text=True,
                           env=env)
 
 

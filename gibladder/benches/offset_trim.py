@@ -3,9 +3,8 @@ import sys
 
 import numpy as np
 
-from .comparators import at, output_fall, resets, supply
-from .latches import first_after, run_folder
-from .pulses import Parser, crossings, read, report
+from .waveforms import (Parser, at, crossings, first_after, measured_supply, output_fall, read, report, resets,
+                        run_folder)
 
 SWEEP_FILE = "offset_sweep.txt"
 KICK_FILE = "offset_kick.txt"
@@ -38,7 +37,7 @@ def words(numbers):
 def table(path):
     """Supply, and Vref and supply current indexed by OFFSET word, from the operating points of the sweep."""
     _, signals = read(path, SWEEP_SIGNALS, label, scale=SWEEP_SCALE)
-    vdd = supply(signals, path)
+    vdd = measured_supply(signals, path)
     applied = signals["word"]
     run = np.round(applied).astype(int)
     broken = np.flatnonzero(np.abs(applied - run) > WHOLE)
@@ -129,7 +128,7 @@ def ramp_crossing(time, above, rise, stop, conversion):
 
 def kick(path):
     time, signals = read(path, KICK_SIGNALS, label)
-    vdd = supply(signals, path)
+    vdd = measured_supply(signals, path)
     falls, rises = resets(time, signals["reset_b"], vdd, KICK_RESETS, path)
     stops = [*falls[1:], math.inf]
     moved = float(np.ptp(signals["level"]))
@@ -141,7 +140,8 @@ def kick(path):
 
     # DECISIONS BEFORE THE JUDGED CROSSINGS
     for conversion in range(1, KICK_RESETS):
-        output_fall(time, signals["out"], vdd, rises[conversion - 1], stops[conversion - 1], "out", conversion)
+        output_fall(time, signals["out"], vdd, rises[conversion - 1], stops[conversion - 1], label("out"),
+                    conversion)
 
     # ERROR AT EACH CROSSING
     errors = {}
@@ -166,7 +166,7 @@ def form(name, value):
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m gibladder.trims",
+    parser = Parser(prog="python3 -m gibladder.benches.offset_trim",
                     description="Vref, steps, power and comparator kickback of offset_trim from ngspice wrdata files.")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
     for name, text in (("sweep", "Vref ratio of every OFFSET word, smallest and largest step, headroom and power"),
@@ -188,7 +188,7 @@ def main(argv=None):
             print(note)
         return sweep_figures(vdd, vref, current)
 
-    return report("trims", measured, form)
+    return report("offset_trim", measured, form)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from gibladder import latches, pulses, sim
+from gibladder import sim
+from gibladder.benches import latch_bank, waveforms
 from gibladder.library import lookup
 
 VDD = 1.2
@@ -44,7 +45,7 @@ def level(time_ps, changes, initial, edge=EDGE_PS):
     return VDD * np.interp(time_ps, moments, values)
 
 
-def bank(codes=latches.CODES, pre_b_rise=None, no_ref15=(), no_discharge=(), discharge=None, restore=None,
+def bank(codes=latch_bank.CODES, pre_b_rise=None, no_ref15=(), no_discharge=(), discharge=None, restore=None,
          stuck=None):
     """Waveforms of the words bench with the expected latches discharging, and one more CLK_REF rise.
 
@@ -65,11 +66,11 @@ def bank(codes=latches.CODES, pre_b_rise=None, no_ref15=(), no_discharge=(), dis
     signals["ref15"] = level(time_ps, [change for index, clock in enumerate(clocks) if index not in no_ref15
                                        for change in ((clock + REF15[0], 1), (clock + REF15[1], 0))], 0)
 
-    for latch in latches.LATCHES:
+    for latch in latch_bank.LATCHES:
         output, node, word = [], [], []
         held = 1
         for index, (code, clock) in enumerate(zip(codes, clocks)):
-            fires = not latches.expected_word(code) >> latch & 1 and (index, latch) not in no_discharge
+            fires = not latch_bank.expected_word(code) >> latch & 1 and (index, latch) not in no_discharge
             if 1 - fires != held:
                 held = 1 - fires
                 word.append((clock + CAPTURE + CLOCK_TO_D, held))
@@ -95,7 +96,7 @@ def bank(codes=latches.CODES, pre_b_rise=None, no_ref15=(), no_discharge=(), dis
 
 
 def words(*arguments, **keywords):
-    return latches.words(*bank(*arguments, **keywords), VDD)
+    return latch_bank.words(*bank(*arguments, **keywords), VDD)
 
 
 def write(path, time, signals, names):
@@ -111,13 +112,13 @@ def write(path, time, signals, names):
 @pytest.mark.parametrize("code, word", [(0, 0xFFFF), (1, 0xFFFE), (11, 0xFFDF), (14, 0xFF3F), (31, 0x7FFF),
                                         (2, 0xFFFC), (30, 0x3FFF)])
 def test_expected_word(code, word):
-    assert latches.expected_word(code) == word
+    assert latch_bank.expected_word(code) == word
 
 
 @pytest.mark.parametrize("code", [-1, 32, 1.0, True])
 def test_expected_word_refuses_other_codes(code):
     with pytest.raises(ValueError, match="code"):
-        latches.expected_word(code)
+        latch_bank.expected_word(code)
 
 
 # WORDS AND MARGINS
@@ -139,7 +140,7 @@ def test_latch_that_never_discharges_makes_a_wrong_word():
 
 
 def test_wrong_latch_makes_a_wrong_word():
-    found = latches.words(*bank(codes=(0, 11, 14, 13, 1, 31)), VDD)
+    found = latch_bank.words(*bank(codes=(0, 11, 14, 13, 1, 31)), VDD)
     assert found["wrong_words"] == 1 and found["word_3"] == 0xFFBF
 
 
@@ -171,7 +172,7 @@ def test_output_still_moving_at_the_capture_counts_against_settling():
 def test_output_that_never_settles_counts_to_the_data_end():
     time, signals = bank(stuck={(5, 15): 0.5})
     signals["l15"][time * 1e12 > FIRST_CLOCK_PS + 5 * PERIOD_PS + DISCHARGE] = 0.5 * VDD
-    found = latches.words(time, signals, VDD)
+    found = latch_bank.words(time, signals, VDD)
     capture = FIRST_CLOCK_PS + 5 * PERIOD_PS + CAPTURE
     assert found["settle_margin_ps"] == pytest.approx(-(time[-1] * 1e12 - capture), abs=0.01)
     assert found["wrong_words"] == 1
@@ -192,7 +193,7 @@ def test_restore_after_the_precharge_is_negative():
 
 def test_node_that_is_never_restored_counts_to_the_data_end():
     time, signals = bank(restore={(5, 15): None})
-    found = latches.words(time, signals, VDD)
+    found = latch_bank.words(time, signals, VDD)
     release = FIRST_CLOCK_PS + 6 * PERIOD_PS + PRECHARGE[1]
     assert found["restore_margin_ps"] == pytest.approx(release - time[-1] * 1e12, abs=0.01)
 
@@ -200,7 +201,7 @@ def test_node_that_is_never_restored_counts_to_the_data_end():
 def test_last_conversion_without_a_following_precharge_is_left_out():
     time, signals = bank()
     keep = time * 1e12 < FIRST_CLOCK_PS + 6 * PERIOD_PS - 100
-    found = latches.words(time[keep], {name: wave[keep] for name, wave in signals.items()}, VDD)
+    found = latch_bank.words(time[keep], {name: wave[keep] for name, wave in signals.items()}, VDD)
     assert found["restore_margin_ps"] == pytest.approx(RESTORE_MARGIN, abs=0.01)
 
 
@@ -214,28 +215,28 @@ def test_no_capture_clock_fails():
     time, signals = bank()
     signals["clk_smpl"] = np.zeros_like(time)
     with pytest.raises(ValueError, match="CLK_SMPL never rises"):
-        latches.words(time, signals, VDD)
+        latch_bank.words(time, signals, VDD)
 
 
 def test_capture_without_a_clock_fails():
     time, signals = bank()
     signals["clk_ref"] = np.where(time * 1e12 < FIRST_CLOCK_PS + 3 * PERIOD_PS - 500, 0, signals["clk_ref"])
     with pytest.raises(ValueError, match="conversion 0 has no CLK_REF rise"):
-        latches.words(time, signals, VDD)
+        latch_bank.words(time, signals, VDD)
 
 
 def test_precharge_that_never_ends_fails():
     time, signals = bank()
     signals["pre_b"] = np.where(time * 1e12 > FIRST_CLOCK_PS, 0, signals["pre_b"])
     with pytest.raises(ValueError, match=r"PRE_B does not rise .* \(conversion 0\)"):
-        latches.words(time, signals, VDD)
+        latch_bank.words(time, signals, VDD)
 
 
 def test_precharge_that_stops_short_of_the_rail_fails():
     time, signals = bank()
     signals["pre_b"] = np.minimum(signals["pre_b"], 0.89 * VDD)
     with pytest.raises(ValueError, match=r"PRE_B does not rise through 90% .* \(conversion 0\)"):
-        latches.words(time, signals, VDD)
+        latch_bank.words(time, signals, VDD)
 
 
 def test_missing_reference_pulse_fails():
@@ -248,26 +249,26 @@ def test_precharge_missing_before_a_restore_fails():
     last = FIRST_CLOCK_PS + 6 * PERIOD_PS
     signals["pre_b"] = np.where(time * 1e12 > last, 0, signals["pre_b"])
     with pytest.raises(ValueError, match="PRE_B does not rise after the CLK_REF rise .* latch 15 after conversion 5"):
-        latches.words(time, signals, VDD)
+        latch_bank.words(time, signals, VDD)
 
 
 def test_data_that_end_before_d_is_read_fail():
     time, signals = bank()
     keep = time * 1e12 < FIRST_CLOCK_PS + 5 * PERIOD_PS + CAPTURE + 900
     with pytest.raises(ValueError, match="before D of conversion 5 is read"):
-        latches.words(time[keep], {name: wave[keep] for name, wave in signals.items()}, VDD)
+        latch_bank.words(time[keep], {name: wave[keep] for name, wave in signals.items()}, VDD)
 
 
 def test_conversion_count_must_match_the_codes():
     with pytest.raises(ValueError, match="CLK_SMPL rises 6 times, but the bench converts 5 codes"):
-        latches.words(*bank(), VDD, codes=(0, 11, 14, 11, 1))
+        latch_bank.words(*bank(), VDD, codes=(0, 11, 14, 11, 1))
 
 
 def test_missing_waveform_is_named():
     time, signals = bank()
     del signals["x3"]
     with pytest.raises(ValueError, match="no waveform for x of latch 3"):
-        latches.words(time, signals, VDD)
+        latch_bank.words(time, signals, VDD)
 
 
 # SYNTHETIC DELTA RUNS
@@ -291,7 +292,7 @@ def delta_run(overlaps, thresholds, stuck=None, tap=TAP_PS, settle=None):
                                  [(clock + DELTA_CAPTURE + 1500, 0) for clock in clocks], 0),
                "tap": np.full(time_ps.shape, tap * 1e-12)}
     pulses_in = []
-    for latch in latches.DELTA_LATCHES:
+    for latch in latch_bank.DELTA_LATCHES:
         start = DELTA_STARTS[latch]
         end = start + DELTA_WIDTHS[latch]
         signals[f"ref{latch}"] = level(time_ps, [(clocks[0] + start, 1), (clocks[0] + end, 0),
@@ -300,13 +301,13 @@ def delta_run(overlaps, thresholds, stuck=None, tap=TAP_PS, settle=None):
         off = clocks[1] + start + overlaps[("start", latch)]
         pulses_in += [(on, 1), (on + IN_WIDTH_PS, 0), (off - IN_WIDTH_PS, 1), (off, 0)]
         word = []
-        for index, edge in enumerate(latches.DELTA_EDGES):
+        for index, edge in enumerate(latch_bank.DELTA_EDGES):
             if overlaps[(edge, latch)] >= thresholds[(edge, latch)]:
                 word += [(clocks[index] + DELTA_CAPTURE + CLOCK_TO_D, 0),
                          (clocks[index] + DELTA_CAPTURE + DELTA_PERIOD_PS / 2, 1)]
         signals[f"d{latch}"] = level(time_ps, word, 1)
         output = []
-        for index, edge in enumerate(latches.DELTA_EDGES):
+        for index, edge in enumerate(latch_bank.DELTA_EDGES):
             if overlaps[(edge, latch)] >= thresholds[(edge, latch)]:
                 output += [(clocks[index] + end + OUTPUT_FALL_PS + (settle or {}).get(latch, 0), 0),
                            (clocks[index] + DELTA_PERIOD_PS - 100, 1)]
@@ -317,7 +318,7 @@ def delta_run(overlaps, thresholds, stuck=None, tap=TAP_PS, settle=None):
     return time_ps * 1e-12, signals
 
 
-TESTS = [(edge, latch) for latch in latches.DELTA_LATCHES for edge in latches.DELTA_EDGES]
+TESTS = [(edge, latch) for latch in latch_bank.DELTA_LATCHES for edge in latch_bank.DELTA_EDGES]
 THRESHOLDS = {("end", 15): 52.0, ("start", 15): 47.0, ("end", 8): 51.0, ("start", 8): 44.0, ("end", 0): 53.5,
               ("start", 0): 43.0}
 
@@ -325,22 +326,22 @@ THRESHOLDS = {("end", 15): 52.0, ("start", 15): 47.0, ("end", 8): 51.0, ("start"
 def sweep(thresholds=THRESHOLDS, steps=np.arange(0, 80, 4.5)):
     found = []
     for step in steps:
-        run_trials, tap = latches.trials(*delta_run({test: step for test in TESTS}, thresholds), VDD)
+        run_trials, tap = latch_bank.trials(*delta_run({test: step for test in TESTS}, thresholds), VDD)
         found += run_trials
     return found, tap
 
 
 def test_trials_of_one_run():
-    found, tap = latches.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS), VDD)
+    found, tap = latch_bank.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS), VDD)
     assert tap == pytest.approx(TAP_PS)
-    assert [(latch, edge) for latch, edge, *_ in found] == [(latch, edge) for edge in latches.DELTA_EDGES
-                                                            for latch in latches.DELTA_LATCHES]
+    assert [(latch, edge) for latch, edge, *_ in found] == [(latch, edge) for edge in latch_bank.DELTA_EDGES
+                                                            for latch in latch_bank.DELTA_LATCHES]
     assert [overlap for _, _, overlap, *_ in found] == pytest.approx([50.0] * 6, abs=0.01)
     assert [fired for _, _, _, fired, _ in found] == [False, False, False, True, True, True]
 
     # the discharged outputs fall OUTPUT_FALL_PS after their REF ends, 10% of their edge before that
     fallen = [DELTA_CAPTURE - DELTA_STARTS[latch] - DELTA_WIDTHS[latch] - OUTPUT_FALL_PS - 0.4 * EDGE_PS
-              for latch in latches.DELTA_LATCHES]
+              for latch in latch_bank.DELTA_LATCHES]
     assert [settled for *_, settled in found[3:]] == pytest.approx(fallen, abs=STEP_PS)
 
 
@@ -349,17 +350,17 @@ def test_delta_settle_takes_the_least_in_either_order(where):
     found, tap = sweep()
     found = [(*trial[:4], 900.0) for trial in found]
     found[where] = (*found[where][:4], 120.0)
-    assert latches.deltas(found, tap)["settle_margin_ps"] == 120.0
+    assert latch_bank.deltas(found, tap)["settle_margin_ps"] == 120.0
 
 
 def test_delta_output_left_between_rails_is_negative():
     # latch 0's output falls right at the capture, so it is halfway when the edge comes
-    found, _ = latches.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS, settle={0: 455}), VDD)
+    found, _ = latch_bank.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS, settle={0: 455}), VDD)
     assert min(settled for *_, settled in found) < 0
 
 
 def test_delta_figures():
-    figures = latches.deltas(*sweep())
+    figures = latch_bank.deltas(*sweep())
     assert list(figures) == ["delta_end_15_ps", "delta_start_15_ps", "delta_end_8_ps", "delta_start_8_ps",
                              "delta_end_0_ps", "delta_start_0_ps", "delta_ps", "delta_ratio", "settle_margin_ps"]
     expected = {f"delta_{edge}_{latch}_ps": math.ceil(value / 4.5) * 4.5 for (edge, latch), value in THRESHOLDS.items()}
@@ -372,7 +373,7 @@ def test_delta_figures():
 def test_delta_is_the_largest_of_the_six(largest):
     thresholds = {test: 40.0 for test in TESTS}
     thresholds[largest] = 60.0
-    figures = latches.deltas(*sweep(thresholds))
+    figures = latch_bank.deltas(*sweep(thresholds))
     assert figures["delta_ps"] == pytest.approx(63.0, abs=0.01)
     assert figures[f"delta_{largest[0]}_{largest[1]}_ps"] == pytest.approx(63.0, abs=0.01)
 
@@ -380,13 +381,13 @@ def test_delta_is_the_largest_of_the_six(largest):
 def test_latch_that_never_discharges_is_named():
     thresholds = {**THRESHOLDS, ("start", 8): 500.0}
     with pytest.raises(ValueError, match=r"latch 8 \(the IN fall over the REF rise\) never discharges"):
-        latches.deltas(*sweep(thresholds))
+        latch_bank.deltas(*sweep(thresholds))
 
 
 def test_latch_that_discharges_at_the_first_step_is_named():
     thresholds = {**THRESHOLDS, ("end", 0): -1.0}
     with pytest.raises(ValueError, match=r"latch 0 \(the IN rise over the REF fall\) discharges already"):
-        latches.deltas(*sweep(thresholds))
+        latch_bank.deltas(*sweep(thresholds))
 
 
 def test_non_monotonic_latch_is_named():
@@ -394,61 +395,61 @@ def test_non_monotonic_latch_is_named():
     found = [(latch, edge, overlap, not fired if (latch, edge) == (15, "start") and overlap > 70 else fired, settled)
              for latch, edge, overlap, fired, settled in found]
     with pytest.raises(ValueError, match=r"latch 15 \(the IN fall over the REF rise\) is not monotonic"):
-        latches.deltas(found, tap)
+        latch_bank.deltas(found, tap)
 
 
 def test_coarse_bracket_fails():
     with pytest.raises(ValueError, match="bracketed only to 10.0 ps"):
-        latches.deltas(*sweep(steps=np.arange(0, 80, 10.0)))
+        latch_bank.deltas(*sweep(steps=np.arange(0, 80, 10.0)))
 
 
 def test_bracket_of_five_ps_passes():
-    figures = latches.deltas(*sweep(steps=np.arange(0, 80, 5.0)))
+    figures = latch_bank.deltas(*sweep(steps=np.arange(0, 80, 5.0)))
     assert figures["delta_end_15_ps"] == pytest.approx(55.0, abs=0.01)
 
 
 def test_delta_output_between_rails_fails():
     with pytest.raises(ValueError, match=r"D\[8\] is 0.600 V in conversion 0"):
-        latches.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS, stuck={8: 0.6}), VDD)
+        latch_bank.trials(*delta_run({test: 50.0 for test in TESTS}, THRESHOLDS, stuck={8: 0.6}), VDD)
 
 
 def test_input_pulse_covering_a_reference_fails():
     overlaps = {test: 50.0 for test in TESTS}
     overlaps[("end", 0)] = 100.0
     with pytest.raises(ValueError, match=r"covers REF\[0\] or lies within it"):
-        latches.trials(*delta_run(overlaps, THRESHOLDS), VDD)
+        latch_bank.trials(*delta_run(overlaps, THRESHOLDS), VDD)
 
 
 def test_missing_reference_pulse_fails_in_the_delta_run():
     time, signals = delta_run({test: 50.0 for test in TESTS}, THRESHOLDS)
     signals["ref8"] = np.zeros_like(time)
     with pytest.raises(ValueError, match=r"REF\[8\] pulses 0 times in conversion 0"):
-        latches.trials(time, signals, VDD)
+        latch_bank.trials(time, signals, VDD)
 
 
 def test_runs_with_different_taps_fail(tmp_path):
     paths = [write(tmp_path / f"latch_delta_{index}.txt", *delta_run({test: 50.0 for test in TESTS}, THRESHOLDS,
-                                                                      tap=tap), latches.DELTA_SIGNALS)
+                                                                      tap=tap), latch_bank.DELTA_SIGNALS)
              for index, tap in enumerate((250, 260))]
     with pytest.raises(ValueError, match="different tap delays"):
-        latches.delta(paths, VDD)
+        latch_bank.delta(paths, VDD)
 
 
 def test_tap_column_must_be_constant():
     time, signals = delta_run({test: 50.0 for test in TESTS}, THRESHOLDS)
     signals["tap"][5] *= 2
     with pytest.raises(ValueError, match="tap column"):
-        latches.trials(time, signals, VDD)
+        latch_bank.trials(time, signals, VDD)
 
 
 # GARBLED FILES
 @pytest.fixture(scope="module")
 def words_file(tmp_path_factory):
-    return write(tmp_path_factory.mktemp("words") / latches.WORDS_FILE, *bank(), latches.WORDS_SIGNALS)
+    return write(tmp_path_factory.mktemp("words") / latch_bank.WORDS_FILE, *bank(), latch_bank.WORDS_SIGNALS)
 
 
 def garble(source, tmp_path, change):
-    path = tmp_path / latches.WORDS_FILE
+    path = tmp_path / latch_bank.WORDS_FILE
     path.write_text("\n".join(change(source.read_text().splitlines())) + "\n")
     return path
 
@@ -471,13 +472,13 @@ GARBLED = {
 def test_garbled_words_file_fails(words_file, tmp_path, case):
     change, message = GARBLED[case]
     with pytest.raises(ValueError, match=message):
-        latches.words(*pulses.read(garble(words_file, tmp_path, change), latches.WORDS_SIGNALS, latches.label), VDD)
+        latch_bank.words(*waveforms.read(garble(words_file, tmp_path, change), latch_bank.WORDS_SIGNALS, latch_bank.label), VDD)
 
 
 # COMMAND LINE
 def command(root, *arguments, **environment):
     variables = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, "-m", "gibladder.latches", *map(str, arguments)], cwd=root,
+    return subprocess.run([sys.executable, "-m", "gibladder.benches.latch_bank", *map(str, arguments)], cwd=root,
                           env=dict(variables, **environment), capture_output=True, text=True)
 
 
@@ -492,7 +493,7 @@ def test_words_command_prints_every_figure(root, words_file):
 def test_delta_command_reads_every_run(root, tmp_path):
     for index, step in enumerate(np.arange(0, 80, 4.5)):
         write(tmp_path / f"latch_delta_{index}.txt", *delta_run({test: step for test in TESTS}, THRESHOLDS),
-              latches.DELTA_SIGNALS)
+              latch_bank.DELTA_SIGNALS)
     result = command(root, "delta", "--vdd", "1.2", SIGNOFF_DIR=str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[-3:-1] == ["delta_ps = 54.0", "delta_ratio = 0.2160"]
@@ -559,7 +560,7 @@ def hand_figures(root, folder):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed in signoff/pending as miss:latch_delta_hand")
 def test_delta_against_hand_estimate(root, tmp_path):
     c_x, i_stack = hand_figures(root, tmp_path)
-    estimate = latches.delta_hand(c_x, sim.corners()["tt"]["vdd"], i_stack) * 1e12
+    estimate = latch_bank.delta_hand(c_x, sim.corners()["tt"]["vdd"], i_stack) * 1e12
     assert 1 / 1.6 < estimate / DELTA_TT_PS < 1.6, (f"hand estimate {estimate:.1f} ps (C_X {c_x * 1e15:.2f} fF, "
                                                     f"I_stack {i_stack * 1e6:.1f} uA), bench {DELTA_TT_PS} ps")
 
@@ -567,24 +568,24 @@ def test_delta_against_hand_estimate(root, tmp_path):
 def test_delta_against_hand_estimate_with_edges(root, tmp_path):
     """The bench's overlap is taken between 50% points, and both gates are fully on for one edge time less."""
     c_x, i_stack = hand_figures(root, tmp_path)
-    estimate = latches.delta_hand(c_x, sim.corners()["tt"]["vdd"], i_stack, EDGE_TT_PS * 1e-12) * 1e12
+    estimate = latch_bank.delta_hand(c_x, sim.corners()["tt"]["vdd"], i_stack, EDGE_TT_PS * 1e-12) * 1e12
     assert 0.75 < estimate / DELTA_TT_PS < 1.33, (f"hand estimate {estimate:.1f} ps (C_X {c_x * 1e15:.2f} fF, "
                                                   f"I_stack {i_stack * 1e6:.1f} uA, edge {EDGE_TT_PS:.1f} ps), "
                                                   f"bench {DELTA_TT_PS} ps")
 
 
 def test_hand_formula_on_round_numbers():
-    assert latches.delta_hand(4e-15, 1.2, 60e-6) == pytest.approx(40e-12)
-    assert latches.delta_hand(4e-15, 1.2, 60e-6, 30e-12) == pytest.approx(70e-12)
+    assert latch_bank.delta_hand(4e-15, 1.2, 60e-6) == pytest.approx(40e-12)
+    assert latch_bank.delta_hand(4e-15, 1.2, 60e-6, 30e-12) == pytest.approx(70e-12)
 
 
 @pytest.mark.parametrize("edge", [-1e-12, math.inf, "30p"])
 def test_hand_formula_refuses_other_edges(edge):
     with pytest.raises(ValueError, match="edge"):
-        latches.delta_hand(1e-15, 1.2, 1e-5, edge)
+        latch_bank.delta_hand(1e-15, 1.2, 1e-5, edge)
 
 
 @pytest.mark.parametrize("arguments", [(0, 1.2, 1e-5), (1e-15, -1.2, 1e-5), (1e-15, 1.2, math.nan)])
 def test_hand_formula_refuses_other_values(arguments):
     with pytest.raises(ValueError, match="positive"):
-        latches.delta_hand(*arguments)
+        latch_bank.delta_hand(*arguments)

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from gibladder import pulses
+from gibladder.benches import reference_time_generator
 
 VDD = 1.2
 EDGE_PS = 20
@@ -39,8 +39,8 @@ def ladder(spacings=(250,) * 15, widths=(190,) * 15 + (62.5,), first=300, clock=
 
 
 def write(path, time, signals, header=None):
-    names = header or ["time"] + [f"v({name})" for name in pulses.SIGNALS]
-    rows = np.column_stack([time] + [signals[name] for name in pulses.SIGNALS])
+    names = header or ["time"] + [f"v({name})" for name in reference_time_generator.SIGNALS]
+    rows = np.column_stack([time] + [signals[name] for name in reference_time_generator.SIGNALS])
     lines = [" ".join(f"{name:<14}" for name in names)]
     lines += [" ".join(f"{value: .7e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -49,7 +49,7 @@ def write(path, time, signals, header=None):
 
 # FIXTURE
 def test_fixture_figures(root):
-    found = pulses.measure(*pulses.read(root / "tests/cases/ref_pulses_pwl.txt"), VDD)
+    found = reference_time_generator.measure(*reference_time_generator.read(root / "tests/cases/ref_pulses_pwl.txt"), VDD)
     starts = [300, 550, 780, 1030, 1280, 1530, 1780, 2030, 2280, 2550, 2800, 3050, 3300, 3550, 3800, 4050]
     expected = {f"ref{tap}_start_ps": start for tap, start in zip(TAPS, starts)}
     expected.update({f"ref{tap}_width_ps": {14: 200, 3: 180, 0: 62.5}.get(tap, 190) for tap in TAPS})
@@ -63,8 +63,8 @@ def test_fixture_figures(root):
 def test_names_are_matched_in_any_case(tmp_path):
     time, signals = ladder()
     header = ["TIME"] + [name.upper() if name.startswith("ref") else f"V({name.upper()})"
-                         for name in pulses.SIGNALS]
-    found = pulses.measure(*pulses.read(write(tmp_path / "ref_pulses.txt", time, signals, header)), VDD)
+                         for name in reference_time_generator.SIGNALS]
+    found = reference_time_generator.measure(*reference_time_generator.read(write(tmp_path / "ref_pulses.txt", time, signals, header)), VDD)
     assert found["tap_delay_ps"] == pytest.approx(250) and found["ref0_width_ps"] == pytest.approx(62.5)
 
 
@@ -74,7 +74,7 @@ def test_spread_and_width_extremes_in_both_orders(order):
     spacings = [280, 245, 250, 225] + [250] * 11
     widths = [205, 190, 185, 175] + [190] * 11
     spacings, widths = spacings[::order], widths[::order]
-    found = pulses.measure(*ladder(spacings, widths + [62.5]), VDD)
+    found = reference_time_generator.measure(*ladder(spacings, widths + [62.5]), VDD)
     assert found["tap_delay_ps"] == pytest.approx(250)
     assert found["tap_delay_spread_ps"] == pytest.approx(55)
     assert found["tap_spacing_sd_ps"] == pytest.approx(statistics.stdev(spacings))
@@ -85,20 +85,20 @@ def test_spread_and_width_extremes_in_both_orders(order):
 
 def test_width_of_every_tap():
     widths = [150 + 4 * index for index in range(15)] + [62.5]
-    found = pulses.measure(*ladder(widths=widths), VDD)
+    found = reference_time_generator.measure(*ladder(widths=widths), VDD)
     assert [found[f"ref{tap}_width_ps"] for tap in TAPS] == pytest.approx(widths, abs=1e-3)
     assert found["ref15_width_ps"] == pytest.approx(150, abs=1e-3)
     assert found["ref1_width_ps"] == pytest.approx(206, abs=1e-3)
 
 
 def test_swapped_edges_would_show():
-    found = pulses.measure(*ladder(widths=(190,) * 16, periods=3), VDD)
+    found = reference_time_generator.measure(*ladder(widths=(190,) * 16, periods=3), VDD)
     assert found["ref_width_min_ps"] == pytest.approx(190) and found["ref_width_max_ps"] == pytest.approx(190)
     assert found["ref0_width_ps"] == pytest.approx(190)
 
 
 def test_single_spacings_may_go_backwards():
-    found = pulses.measure(*ladder([300, -50] + [250] * 13), VDD)
+    found = reference_time_generator.measure(*ladder([300, -50] + [250] * 13), VDD)
     assert found["tap_delay_ps"] == pytest.approx(3500 / 15)
     assert found["tap_delay_spread_ps"] == pytest.approx(350)
 
@@ -107,10 +107,10 @@ def test_single_spacings_may_go_backwards():
 def test_ladder_order_must_advance(last):
     time, signals = ladder([0] * 14 + [last])
     if last:
-        assert pulses.measure(time, signals, VDD)["tap_delay_ps"] == pytest.approx(1 / 15)
+        assert reference_time_generator.measure(time, signals, VDD)["tap_delay_ps"] == pytest.approx(1 / 15)
     else:
         with pytest.raises(ValueError, match="ladder order"):
-            pulses.measure(time, signals, VDD)
+            reference_time_generator.measure(time, signals, VDD)
 
 
 # MISSING AND BROKEN EDGES
@@ -118,13 +118,13 @@ def test_ref_that_never_rises_is_named():
     time, signals = ladder()
     signals["ref7"] = np.zeros_like(time)
     with pytest.raises(ValueError, match=r"REF\[7\] never rises after CLK_REF"):
-        pulses.measure(time, signals, VDD)
+        reference_time_generator.measure(time, signals, VDD)
 
 
 def test_ref_that_rises_only_before_clk_ref_is_named():
     time, signals = ladder(clock=1000, first=-900, spacings=(50,) * 15)
     with pytest.raises(ValueError, match=r"REF\[15\]"):
-        pulses.measure(time, signals, VDD)
+        reference_time_generator.measure(time, signals, VDD)
 
 
 @pytest.mark.parametrize("cut", [0, 1])
@@ -134,9 +134,9 @@ def test_pulse_must_end_before_the_data(cut):
     time, signals = time[:keep], {name: wave[:keep] for name, wave in signals.items()}
     if cut:
         with pytest.raises(ValueError, match=r"REF\[0\] pulse does not end"):
-            pulses.measure(time, signals, VDD)
+            reference_time_generator.measure(time, signals, VDD)
     else:
-        assert pulses.measure(time, signals, VDD)["ref0_width_ps"] == pytest.approx(62.5)
+        assert reference_time_generator.measure(time, signals, VDD)["ref0_width_ps"] == pytest.approx(62.5)
 
 
 # The clipped edges below bend between two samples, so their crossings are good to a sample step only.
@@ -145,10 +145,10 @@ def test_clk_ref_must_cross_half_vdd(level):
     time, signals = ladder()
     signals["clk_ref"] = np.minimum(signals["clk_ref"], level)
     if level >= VDD / 2:
-        assert pulses.measure(time, signals, VDD)["ref15_start_ps"] == pytest.approx(300, abs=STEP_PS)
+        assert reference_time_generator.measure(time, signals, VDD)["ref15_start_ps"] == pytest.approx(300, abs=STEP_PS)
     else:
         with pytest.raises(ValueError, match="CLK_REF never rises"):
-            pulses.measure(time, signals, VDD)
+            reference_time_generator.measure(time, signals, VDD)
 
 
 @pytest.mark.parametrize("level", [0.49 * VDD, 0.51 * VDD])
@@ -156,16 +156,16 @@ def test_ref_high_at_clk_ref_is_named(level):
     time, signals = ladder()
     signals["ref9"] = np.maximum(signals["ref9"], level)
     if level < VDD / 2:
-        assert pulses.measure(time, signals, VDD)["ref9_start_ps"] == pytest.approx(1800, abs=STEP_PS)
+        assert reference_time_generator.measure(time, signals, VDD)["ref9_start_ps"] == pytest.approx(1800, abs=STEP_PS)
     else:
         with pytest.raises(ValueError, match=r"REF\[9\] is already above vdd/2"):
-            pulses.measure(time, signals, VDD)
+            reference_time_generator.measure(time, signals, VDD)
 
 
 @pytest.mark.parametrize("vdd", [0, -1.2, math.nan])
 def test_supply_must_be_positive(vdd):
     with pytest.raises(ValueError, match="vdd"):
-        pulses.measure(*ladder(), vdd)
+        reference_time_generator.measure(*ladder(), vdd)
 
 
 # GARBLED FILES
@@ -201,18 +201,18 @@ GARBLED = {
 def test_garbled_file_fails(root, tmp_path, case):
     change, message = GARBLED[case]
     with pytest.raises(ValueError, match=message):
-        pulses.read(garble(root, tmp_path, change))
+        reference_time_generator.read(garble(root, tmp_path, change))
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read the waveform file .*nothing.txt"):
-        pulses.read(tmp_path / "nothing.txt")
+        reference_time_generator.read(tmp_path / "nothing.txt")
 
 
 # COMMAND LINE
 def command(root, *arguments, **environment):
     variables = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, "-m", "gibladder.pulses", *map(str, arguments)], cwd=root,
+    return subprocess.run([sys.executable, "-m", "gibladder.benches.reference_time_generator", *map(str, arguments)], cwd=root,
                           env=dict(variables, **environment), capture_output=True, text=True)
 
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from gibladder import trims
+from gibladder.benches import offset_trim
 
 VDD = 1.2
 SEGMENTS = 74
@@ -35,7 +35,7 @@ def write_sweep(path, vref=None, words=None, supply=VDD, current=CURRENT):
 
 
 def sweep_path(tmp_path, **changes):
-    return write_sweep(tmp_path / trims.SWEEP_FILE, **changes)
+    return write_sweep(tmp_path / offset_trim.SWEEP_FILE, **changes)
 
 
 def with_steps(steps):
@@ -45,7 +45,7 @@ def with_steps(steps):
 
 # SWEEP FIGURES
 def test_sweep_figures_by_hand(tmp_path):
-    figures = trims.sweep(sweep_path(tmp_path))
+    figures = offset_trim.sweep(sweep_path(tmp_path))
     expected = {f"ratio_{word}": (BOTTOM + word) / SEGMENTS for word in range(16)}
     expected.update(step_min_mv=STEP * 1e3, step_max_mv=STEP * 1e3, monotonic=1,
                     headroom_mv=VDD * 14 / SEGMENTS * 1e3, power_uw=CURRENT * VDD * 1e6)
@@ -58,7 +58,7 @@ def test_sweep_figures_by_hand(tmp_path):
 
 def test_sweep_takes_the_rows_in_any_order(tmp_path):
     words = [8, 3, 15, 0, 1, 2, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14]
-    assert trims.sweep(sweep_path(tmp_path, words=words)) == trims.sweep(write_sweep(tmp_path / "plain.txt"))
+    assert offset_trim.sweep(sweep_path(tmp_path, words=words)) == offset_trim.sweep(write_sweep(tmp_path / "plain.txt"))
 
 
 @pytest.mark.parametrize("small, large", [(0, 14), (14, 0), (0, 7), (7, 14)],
@@ -67,7 +67,7 @@ def test_sweep_takes_the_rows_in_any_order(tmp_path):
 def test_sweep_finds_the_smallest_and_largest_step(tmp_path, small, large):
     steps = np.full(15, STEP)
     steps[small], steps[large] = 12e-3, 19e-3
-    figures = trims.sweep(sweep_path(tmp_path, vref=with_steps(steps)))
+    figures = offset_trim.sweep(sweep_path(tmp_path, vref=with_steps(steps)))
     assert figures["step_min_mv"] == pytest.approx(12, abs=1e-4)
     assert figures["step_max_mv"] == pytest.approx(19, abs=1e-4)
     assert figures["monotonic"] == 1
@@ -77,7 +77,7 @@ def test_sweep_finds_the_smallest_and_largest_step(tmp_path, small, large):
 def test_power_is_the_largest_over_the_words(tmp_path, word):
     current = np.full(16, CURRENT)
     current[word] = 21e-6
-    figures = trims.sweep(sweep_path(tmp_path, current=current))
+    figures = offset_trim.sweep(sweep_path(tmp_path, current=current))
     assert figures["power_uw"] == pytest.approx(21 * VDD, abs=1e-4)
 
 
@@ -85,14 +85,14 @@ def test_power_is_the_largest_over_the_words(tmp_path, word):
 def test_a_reversed_step_is_a_figure_not_a_failure(tmp_path, step, word):
     steps = np.full(15, STEP)
     steps[word] = step
-    figures = trims.sweep(sweep_path(tmp_path, vref=with_steps(steps)))
+    figures = offset_trim.sweep(sweep_path(tmp_path, vref=with_steps(steps)))
     assert figures["monotonic"] == 0
     assert figures["step_min_mv"] == pytest.approx(step * 1e3, abs=1e-4)
-    assert trims.reversals(with_steps(steps)) == [(word, pytest.approx(step, abs=1e-9))]
+    assert offset_trim.reversals(with_steps(steps)) == [(word, pytest.approx(step, abs=1e-9))]
 
 
 def test_reversed_order_is_not_monotonic(tmp_path):
-    figures = trims.sweep(sweep_path(tmp_path, vref=levels()[::-1]))
+    figures = offset_trim.sweep(sweep_path(tmp_path, vref=levels()[::-1]))
     assert figures["monotonic"] == 0
     assert figures["ratio_0"] == pytest.approx(60 / SEGMENTS, abs=1e-6)
     assert figures["step_max_mv"] == pytest.approx(-STEP * 1e3, abs=1e-4)
@@ -100,7 +100,7 @@ def test_reversed_order_is_not_monotonic(tmp_path):
 
 def test_steps_by_word(tmp_path):
     steps = STEP + np.arange(15) * 1e-4
-    figures = trims.steps(sweep_path(tmp_path, vref=with_steps(steps)))
+    figures = offset_trim.steps(sweep_path(tmp_path, vref=with_steps(steps)))
     assert list(figures) == [f"step_{word}_mv" for word in range(15)]
     assert list(figures.values()) == pytest.approx(steps * 1e3, abs=1e-4)
 
@@ -117,12 +117,12 @@ def test_steps_by_word(tmp_path):
 ])
 def test_sweep_needs_every_word_once(tmp_path, words, message):
     with pytest.raises(ValueError, match=f"must hold one operating point for each OFFSET word .*{message}"):
-        trims.sweep(sweep_path(tmp_path, words=words))
+        offset_trim.sweep(sweep_path(tmp_path, words=words))
 
 
 def test_sweep_refuses_a_word_between_two(tmp_path):
     with pytest.raises(ValueError, match="operating point 5 of .* applies OFFSET word 4.5000, which is not a whole"):
-        trims.sweep(sweep_path(tmp_path, words=[0, 1, 2, 3, 4.5, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]))
+        offset_trim.sweep(sweep_path(tmp_path, words=[0, 1, 2, 3, 4.5, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]))
 
 
 @pytest.mark.parametrize("off, fails", [(0.9e-3, False), (1.1e-3, True), (-1.1e-3, True)])
@@ -132,16 +132,16 @@ def test_sweep_word_read_back_just_inside_and_past_its_limit(tmp_path, off, fail
     path = sweep_path(tmp_path, words=words)
     if fails:
         with pytest.raises(ValueError, match="operating point 5 of .* is not a whole number"):
-            trims.sweep(path)
+            offset_trim.sweep(path)
     else:
-        assert trims.sweep(path)["monotonic"] == 1
+        assert offset_trim.sweep(path)["monotonic"] == 1
 
 
 def test_sweep_refuses_a_moving_supply(tmp_path):
     supply = np.full(16, VDD)
     supply[7] = VDD - 2e-3
     with pytest.raises(ValueError, match="supply in .* moves by 2.000 mV"):
-        trims.sweep(sweep_path(tmp_path, supply=supply))
+        offset_trim.sweep(sweep_path(tmp_path, supply=supply))
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-6])
@@ -149,7 +149,7 @@ def test_sweep_refuses_a_supply_current_that_is_not_drawn(tmp_path, value):
     current = np.full(16, CURRENT)
     current[3] = value
     with pytest.raises(ValueError, match="supply current at word 3 .* must be positive"):
-        trims.sweep(sweep_path(tmp_path, current=current))
+        offset_trim.sweep(sweep_path(tmp_path, current=current))
 
 
 def garble(path, change):
@@ -182,14 +182,14 @@ def garble(path, change):
 ])
 def test_sweep_refuses_a_garbled_file(tmp_path, change, message):
     path = garble(sweep_path(tmp_path), change)
-    for measure in (trims.sweep, trims.steps):
+    for measure in (offset_trim.sweep, offset_trim.steps):
         with pytest.raises(ValueError, match=message):
             measure(path)
 
 
 def test_sweep_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError, match="cannot read the waveform file"):
-        trims.sweep(tmp_path / trims.SWEEP_FILE)
+        offset_trim.sweep(tmp_path / offset_trim.SWEEP_FILE)
 
 
 # KICK FILES
@@ -261,7 +261,7 @@ def write_kick(path, leads=LEADS, errors=ERRORS, resets=5, end=None, flat=None, 
 
 
 def kick(tmp_path, **changes):
-    return trims.kick(write_kick(tmp_path / trims.KICK_FILE, **changes))
+    return offset_trim.kick(write_kick(tmp_path / offset_trim.KICK_FILE, **changes))
 
 
 # KICK FIGURES
@@ -328,33 +328,33 @@ def test_kick_fails_clearly(tmp_path, changes, message):
     (lambda text: text.replace("1.200000000e+00", "1.2V", 1), "'1.2V', which is not a finite number"),
 ])
 def test_kick_refuses_a_garbled_file(tmp_path, change, message):
-    path = write_kick(tmp_path / trims.KICK_FILE)
+    path = write_kick(tmp_path / offset_trim.KICK_FILE)
     path.write_text(change(path.read_text()))
     with pytest.raises(ValueError, match=message):
-        trims.kick(path)
+        offset_trim.kick(path)
 
 
 def test_kick_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError, match="cannot read the waveform file"):
-        trims.kick(tmp_path / trims.KICK_FILE)
+        offset_trim.kick(tmp_path / offset_trim.KICK_FILE)
 
 
 # COMMAND LINE
 def test_command_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     sweep_path(tmp_path)
-    write_kick(tmp_path / trims.KICK_FILE)
+    write_kick(tmp_path / offset_trim.KICK_FILE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
-    assert trims.main(["sweep"]) == 0
+    assert offset_trim.main(["sweep"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 21 and lines[0] == "ratio_0 = 0.608108" and "monotonic = 1" in lines
     assert "power_uw = 24.6000" in lines
 
-    assert trims.main(["steps"]) == 0
+    assert offset_trim.main(["steps"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 15 and lines[-1] == "step_14_mv = 16.2162"
 
-    assert trims.main(["kick"]) == 0
+    assert offset_trim.main(["kick"]) == 0
     assert capsys.readouterr().out.splitlines()[:2] == ["kick_error_mv = 0.1500", "kick_peak_mv = 2.5000"]
 
 
@@ -362,7 +362,7 @@ def test_command_names_the_words_of_a_reversal(tmp_path, capsys):
     steps = np.full(15, STEP)
     steps[6], steps[11] = -2e-3, 0.0
     path = sweep_path(tmp_path, vref=with_steps(steps))
-    assert trims.main(["sweep", str(path)]) == 0
+    assert offset_trim.main(["sweep", str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == ("Vref does not rise from word 6 to 7 (-2.000 mV) and from word 11 to 12 (+0.000 mV), so the "
                         "sweep is not monotonic")
@@ -377,7 +377,7 @@ def test_command_names_the_words_of_a_reversal(tmp_path, capsys):
     ([], "the following arguments are required"),
 ])
 def test_command_fails_without_its_inputs(root, arguments, message):
-    result = subprocess.run([sys.executable, "-m", "gibladder.trims", *arguments], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "gibladder.benches.offset_trim", *arguments], capture_output=True, text=True,
                             cwd=root, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1 and result.stdout == ""
     assert len(result.stderr.splitlines()) == 1 and message in result.stderr
@@ -385,6 +385,6 @@ def test_command_fails_without_its_inputs(root, arguments, message):
 
 def test_command_fails_on_a_missing_word(tmp_path, capsys):
     path = sweep_path(tmp_path, words=[word for word in range(16) if word != 2])
-    assert trims.main(["sweep", str(path)]) == 1
+    assert offset_trim.main(["sweep", str(path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "no operating point for word 2" in captured.err

@@ -4,8 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .latches import run_folder, supply
-from .pulses import Parser, check_supply, crossings, read, report
+from .waveforms import CONSTANT, Parser, check_supply, constant, crossings, read, report, run_folder, supply
 
 SETTLING_FILES = "settling_[0-9]*.txt"
 HELD_FILE = "settling_held.txt"
@@ -19,7 +18,6 @@ WORDS = range(16)
 SLOPE_GAINS = (0, 7, 15)
 SCALE_GAIN = 7                  # the slope run whose slope, scaled by current, gives every word's full scale
 TAIL = 50e-12                   # s before the gate opens over which the node's direction is read
-CONSTANT = 1e-6                 # V, spread allowed in a source that must be constant over a run
 SLOPE_SPAN = 0.3e-9             # s before the crossing over which the ramp slope is read, at most
 SCALE_TAPS = 16                 # full scale is the slope over 16 tap delays
 SAME_INPUT = 1e-3               # V, inputs closer than this count as the same
@@ -28,13 +26,6 @@ FAR_INPUT = 0.1                 # V, a previous input at least this far away cou
 
 def label(signal):
     return {"time_window": "the gate", "vin": "VIN", "ramp": "RAMP"}.get(signal, signal)
-
-
-def constant(values, signal, path):
-    spread = float(np.max(values) - np.min(values))
-    if spread > CONSTANT:
-        raise ValueError(f"{label(signal)} in {path} moves by {spread * 1e3:.3f} mV over the run, which it must not")
-    return float(np.mean(values))
 
 
 def openings(time, gate, vdd, path):
@@ -115,7 +106,7 @@ def decay(run, vdd, settled):
 def sampled(path, vdd, held):
     """Input, node at the gate opening, residue and waveform of one settling run."""
     time, signals = read(path, ("vin", "time_window", "ramp"), label)
-    vin = constant(signals["vin"], "vin", path)
+    vin = constant(signals["vin"], label("vin"), path)
     settled = held.get(round(vin, 6))
     if settled is None:
         raise ValueError(f"no settled value for the input of {path} ({vin:g} V)")
@@ -168,7 +159,7 @@ def settling(paths, held_path, step_path, vdd):
 def ramp_run(path, vdd):
     """Input, GAIN word, node at the gate opening, crossing time after it, slope and level of one run."""
     time, signals = read(path, ("vin", "word", "time_window", "ramp", "level", "tap"), label)
-    vin = constant(signals["vin"], "vin", path)
+    vin = constant(signals["vin"], label("vin"), path)
     word = constant(signals["word"], "word", path)
     if abs(word - round(word)) > 1e-3 or round(word) not in WORDS:
         raise ValueError(f"GAIN word {word:g} in {path} is not a whole number from 0 to 15")
@@ -311,7 +302,7 @@ def gain_range(path):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = Parser(prog="python3 -m gibladder.ramps",
+    parser = Parser(prog="python3 -m gibladder.benches.sample_ramp",
                     description="Settling, voltage-to-time linearity, memory and gain range of sample_ramp from "
                                 "ngspice wrdata files.")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
@@ -340,7 +331,7 @@ def main(argv=None):
             return memory(arguments.file or run_folder() / MEMORY_FILE, supply(arguments.vdd))
         return gain_range(arguments.file or run_folder() / GAIN_FILE)
 
-    return report("ramps", measured, lambda name, value: f"{value}" if isinstance(value, int) else f"{value:.4f}")
+    return report("sample_ramp", measured, lambda name, value: f"{value}" if isinstance(value, int) else f"{value:.4f}")
 
 
 if __name__ == "__main__":

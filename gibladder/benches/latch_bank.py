@@ -1,13 +1,10 @@
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import pulses
-from .pulses import Parser, crossings, number, read, report
+from .waveforms import RESTORED, Parser, arrays, crossings, first_after, read, report, run_folder, supply
 
 LATCHES = tuple(range(15, -1, -1))      # D[15] is the most significant bit of a word
 CODES = (0, 11, 14, 11, 1, 31)          # the words bench's conversions, in order
@@ -21,7 +18,6 @@ DELTA_SIGNALS = ("clk_ref", "clk_smpl", "in_pulse", "tap", *(f"ref{latch}" for l
                  *(f"l{latch}" for latch in DELTA_LATCHES), *(f"d{latch}" for latch in DELTA_LATCHES))
 READ_DELAY_PS = 1000                    # D is read this long after each CLK_SMPL rise
 RAIL_BAND = 0.1                         # of vdd, the band at each rail that counts as settled
-RESTORED = 0.9                          # of vdd, the level at which x counts as precharged
 STEP_PS = 5
 NAMES = {"clk_ref": "CLK_REF", "clk_smpl": "CLK_SMPL", "in_pulse": "IN_PULSE", "pre_b": "PRE_B",
          "tap": "the tap delay"}
@@ -48,16 +44,7 @@ def expected_word(code):
     return word
 
 
-# WAVEFORMS
-def waveforms(time, signals, names, vdd):
-    return pulses.waveforms(time, signals, names, vdd, label)
-
-
-def first_after(times, start, stop=math.inf):
-    inside = times[(times > start) & (times < stop)]
-    return inside[0] if inside.size else None
-
-
+# CONVERSIONS
 def conversions(time_ps, waves, vdd):
     """CLK_REF and CLK_SMPL rise of every conversion, one for each CLK_SMPL rise, with the last CLK_REF rise
     before it; and every CLK_REF rise."""
@@ -105,7 +92,7 @@ def settle_margin(time_ps, values, vdd, edge):
 # WORDS BENCH
 def words(time, signals, vdd, codes=CODES):
     """Words, wrong words and the precharge, settle and restore margins in ps of back-to-back conversions."""
-    time_ps, waves = waveforms(time, signals, WORDS_SIGNALS, vdd)
+    time_ps, waves = arrays(time, signals, WORDS_SIGNALS, vdd, label)
     expected = [expected_word(code) for code in codes]
     found, clocks = conversions(time_ps, waves, vdd)
     if len(found) != len(codes):
@@ -191,7 +178,7 @@ def trials(time, signals, vdd):
     """Latch, edge, overlap in ps, whether the latch discharged and the settle margin of its output at the
     capture, for every tested latch in every conversion of one run; and the tap delay in ps that the run placed
     its pulses by."""
-    time_ps, waves = waveforms(time, signals, DELTA_SIGNALS, vdd)
+    time_ps, waves = arrays(time, signals, DELTA_SIGNALS, vdd, label)
     tap = waves["tap"] * 1e12
     if not (np.all(np.isfinite(tap)) and tap[0] > 0 and np.ptp(tap) <= 1e-6 * tap[0]):
         raise ValueError("the tap column is not one positive tap delay throughout")
@@ -287,24 +274,8 @@ def delta_hand(c_x, vdd, i_stack, edge=0.0):
 
 
 # COMMAND LINE
-def supply(given):
-    text = given if given is not None else os.environ.get("SIGNOFF_VDD")
-    if not text:
-        raise ValueError("no --vdd given and SIGNOFF_VDD is not set")
-    vdd = number(text)
-    if vdd is None:
-        raise ValueError(f"vdd {text!r} is not a number")
-    return vdd
-
-
-def run_folder():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise ValueError("no waveform file given and SIGNOFF_DIR is not set")
-    return Path(os.environ["SIGNOFF_DIR"])
-
-
 def main(argv=None):
-    parser = Parser(prog="python3 -m gibladder.latches",
+    parser = Parser(prog="python3 -m gibladder.benches.latch_bank",
                     description="Words, margins and minimum overlap of the latch bank from ngspice wrdata files.")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
     words_bench = benches.add_parser("words", help="words and margins of back-to-back conversions")
@@ -321,7 +292,7 @@ def main(argv=None):
             return words(*read(arguments.file or run_folder() / WORDS_FILE, WORDS_SIGNALS, label), vdd)
         return delta(arguments.files or sorted(run_folder().glob(DELTA_FILES)), vdd)
 
-    return report("latches", measured, form)
+    return report("latch_bank", measured, form)
 
 
 def form(name, value):

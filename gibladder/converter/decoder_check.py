@@ -10,7 +10,7 @@ import numpy as np
 
 from .decoder import ALL_ONES, CODES, WORDS, Decoded, decode, decode_words, word_text
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 VERILOG = ROOT / "verilog"
 SOURCES = ("decoder.v", "decoder_tb.v")
 LINE = re.compile(r"^([01]{16}) (\d+) ([01])$")
@@ -124,7 +124,7 @@ def timed(step):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gibladder.decoder_check",
+    parser = argparse.ArgumentParser(prog="python3 -m gibladder.converter.decoder_check",
                                      description="Every latch word through the Python decoder, its vectorised "
                                                  "form and the Verilog decoder in Icarus.")
     parser.add_argument("--build", default=str(ROOT / "build" / "verilog"), help="folder for the Icarus files")

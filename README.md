@@ -9,20 +9,20 @@ make
 make test
 ```
 
-`make` writes build/spice/CELL.spice, build/gds/CELL.gds and build/lef/CELL.lef for every cell, and beside each GDS the generator's record of its matched arrays (CELL.matched.json). `make test` runs the pytest cases in tests/, the layout check (`python3 -m gibladder.layout_check`, which confirms that every mirror and differential pair keeps a closed guard ring and a dummy at both ends of every row), the decoder check (`python3 -m gibladder.decoder_check`, which decodes all 65,536 latch words in Python and in the Verilog decoder under Icarus and compares them) and then `signoff run signoff/pulse_adc.toml`, which judges the built cells (DRC, LVS, extraction, LEF, the committed views, the benches on the extracted netlists and the planted faults) against the locked specification. `make views` copies the built SPICE and LEF views to views/, where they are committed.
+`make` writes build/spice/CELL.spice, build/gds/CELL.gds and build/lef/CELL.lef for every cell, and beside each GDS the generator's record of its matched arrays (CELL.matched.json). `make test` runs the pytest cases in tests/, the layout check (`python3 -m gibladder.layout_check`, which confirms that every mirror and differential pair keeps a closed guard ring and a dummy at both ends of every row), the decoder check (`python3 -m gibladder.converter.decoder_check`, which decodes all 65,536 latch words in Python and in the Verilog decoder under Icarus and compares them) and then `signoff run signoff/pulse_adc.toml`, which judges the built cells (DRC, LVS, extraction, LEF, the committed views, the benches on the extracted netlists and the planted faults) against the locked specification. `make views` copies the built SPICE and LEF views to views/, where they are committed.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not yet built or met.
 
 ## Model and calibration
 
-The converter's linearity is predicted by a time-domain model (gibladder.model) fed with characterisation records of the block benches, one for each corner in gibladder/records/. Calibration (gibladder.calibration) picks the GAIN and OFFSET words from the model's 0/1 and 30/31 transitions.
+The converter's linearity is predicted by a time-domain model (gibladder.converter.model) fed with characterisation records of the block benches, one for each corner in gibladder/converter/records/. Calibration (gibladder.converter.calibration) picks the GAIN and OFFSET words from the model's 0/1 and 30/31 transitions.
 
 | command | output |
 | --- | --- |
 | `python3 -m gibladder model --corner C [--gain G --offset O]` | trim words (calibrated unless given), timing, T_1 to T_31 and every linearity and FFT figure at corner C |
 | `python3 -m gibladder calibrate --corner C` | the words that calibration picks at corner C, with every figure |
 | `python3 -m gibladder study` | the study table of doc/model_study.rst |
-| `make figures` | every cell bench at tt, ss and ff, then the records (`python3 -m gibladder.characterise`) and doc/model_study.rst |
+| `make figures` | every cell bench at tt, ss and ff, then the records (`python3 -m gibladder.converter.characterise`) and doc/model_study.rst |
 
 The records and the study are generated files; `make figures` rewrites them from the benches.
 
@@ -44,9 +44,11 @@ The Python packages pytest, klayout and numpy are installed from PyPI (`.ci/run`
 
 | folder | contents |
 | --- | --- |
-| gibladder/ | cell classes, layout helpers, the row router, LEF writer, ngspice runner, layout check, the decoder and its check, the readers of the ladder, latch bank, sample-and-ramp, comparator and offset trim benches, the time-domain model, calibration and the characterisation records (gibladder/records/) |
+| gibladder/ | cell classes and registry, kit data, layout helpers, the row router, LEF writer, ngspice runner and the layout check |
 | gibladder/primitives/ | inverter_tap, transmission_gate, nand2, dynamic_nand, device_pair and split_inverter on a shared row template (with the pulse, latch bank and comparator sizes), the composite rows nand_latch and dff, guard_ring, mirror_array and diff_pair on a shared common-centroid array generator, source_follower, and the passives cmim_array and rppd_string |
 | gibladder/blocks/ | reference_time_generator, the 32-stage ladder with its 16 pulse generators, latch_bank, its 16 dynamic NAND latches with their flip-flops, sample_ramp, the voltage-to-time converter with its ramp mirror and gain trim, comparator, the preamplifier with its threshold-detecting latch, and offset_trim, the 16-tap Vref string with its select and decoupler |
+| gibladder/benches/ | one reader for each block's benches, named after the block (reference_time_generator, latch_bank, sample_ramp, comparator, offset_trim), and waveforms, the parsing and edge finding that they share |
+| gibladder/converter/ | the decoder and its check, the time-domain model, calibration, the characterisation of the records from the bench outputs, the model study, and the records themselves (gibladder/converter/records/) |
 | verilog/ | the behavioural decoder and its Icarus testbench |
 | benches/ | ngspice decks that signoff runs on the extracted netlists at tt, ss and ff |
 | views/ | committed SPICE and LEF views, generated by `make views` |
