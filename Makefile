@@ -45,6 +45,8 @@ figures: all
 		post=build/signoff/pulse_adc.sim.$$bench/spec/$$bench/$$corner/post.log; \
 		if [ -f $$post ]; then cp $$post build/figures/$$bench-$$corner.post; fi; \
 	done; done
+	signoff sim signoff/pulse_adc.toml latch_cold --corner ss --at temp=-40 > build/figures/latch_cold-ss-cold.txt || exit 1
+	cat build/figures/latch_cold-ss-cold.txt
 	for bench in $(MISMATCH_BENCHES); do \
 		signoff sim signoff/pulse_adc.toml $$bench --corner tt --samples 40 > build/figures/$$bench-mismatch.txt || exit 1; \
 		cat build/figures/$$bench-mismatch.txt; \

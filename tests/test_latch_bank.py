@@ -48,8 +48,14 @@ def test_counts_past_their_limits(taps, delay):
 
 
 def test_precharge_nand_takes_clk_ref_on_its_fast_input():
-    (nets,) = [nets for name, _, nets in lookup("latch_bank").netlist() if name == "XPN"]
-    assert nets == ("PD3", "CLK_REF", "PN")
+    found = [nets for name, _, nets in lookup("latch_bank").netlist() if name.startswith("XPN")]
+    assert found and all(nets == ("PD3", "CLK_REF", "PN") for nets in found)
+
+
+@pytest.mark.parametrize("delay", [1, 3, 5])
+def test_only_the_last_precharge_delay_stage_has_the_long_channel(delay):
+    stages = [cell for name, cell, _ in LatchBank(precharge_delay=delay).netlist() if name.startswith("XPD")]
+    assert stages == ["pulse_inverter"] * (delay - 1) + ["inverter_tap"]
 
 
 # LAYOUT

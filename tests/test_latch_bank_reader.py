@@ -500,8 +500,24 @@ def test_delta_command_reads_every_run(root, tmp_path):
     assert result.stdout.splitlines()[-1].startswith("settle_margin_ps = ")
 
 
+def test_words_command_takes_the_deck_codes(root, tmp_path):
+    path = write(tmp_path / latch_bank.WORDS_FILE, *bank(codes=(1, 31, 0)), latch_bank.WORDS_SIGNALS)
+    result = command(root, "words", path, "--vdd", "1.2", "--codes", "1,31,0")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[:4] == ["wrong_words = 0", "word_0 = 65534", "word_1 = 32767", "word_2 = 65535"]
+
+
+def test_words_command_with_the_default_codes_refuses_a_shorter_run(root, tmp_path):
+    path = write(tmp_path / latch_bank.WORDS_FILE, *bank(codes=(1, 31, 0)), latch_bank.WORDS_SIGNALS)
+    result = command(root, "words", path, "--vdd", "1.2")
+    assert result.returncode == 1 and "CLK_SMPL rises 3 times, but the bench converts 6 codes" in result.stderr
+
+
 @pytest.mark.parametrize("arguments, environment, message", [
     (("words", "nothing.txt", "--vdd", "1.2"), {}, "cannot read the waveform file"),
+    (("words", "x.txt", "--vdd", "1.2", "--codes", "1,32"), {}, "'32' in --codes is not a code from 0 to 31"),
+    (("words", "x.txt", "--vdd", "1.2", "--codes", "1,,0"), {}, "'' in --codes is not a code from 0 to 31"),
+    (("words", "x.txt", "--vdd", "1.2", "--codes", "-1"), {}, "--codes"),
     (("delta", "--vdd", "1.2"), {"SIGNOFF_DIR": "tests"}, "no delta run files"),
     (("delta",), {"SIGNOFF_DIR": "tests"}, "SIGNOFF_VDD"),
     (("words", "--vdd", "1.2"), {}, "SIGNOFF_DIR"),

@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 import sys
@@ -274,12 +275,24 @@ def delta_hand(c_x, vdd, i_stack, edge=0.0):
 
 
 # COMMAND LINE
+def codes_list(text):
+    """Codes from a comma-separated list such as 1,31,0."""
+    found = []
+    for item in text.split(","):
+        if not re.fullmatch(r"\d+", item.strip()) or int(item) > 31:
+            raise argparse.ArgumentTypeError(f"{item!r} in --codes is not a code from 0 to 31")
+        found.append(int(item))
+    return tuple(found)
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m gibladder.benches.latch_bank",
                     description="Words, margins and minimum overlap of the latch bank from ngspice wrdata files.")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
     words_bench = benches.add_parser("words", help="words and margins of back-to-back conversions")
     words_bench.add_argument("file", nargs="?", help=f"waveform file, by default $SIGNOFF_DIR/{WORDS_FILE}")
+    words_bench.add_argument("--codes", type=codes_list, default=CODES,
+                             help="the deck's codes in order, comma-separated (default: %(default)s)")
     delta_bench = benches.add_parser("delta", help="minimum overlap of latches 15, 8 and 0")
     delta_bench.add_argument("files", nargs="*", help=f"one file per run, by default $SIGNOFF_DIR/{DELTA_FILES}")
     for bench in (words_bench, delta_bench):
@@ -289,7 +302,8 @@ def main(argv=None):
         arguments = parser.parse_args(argv)
         vdd = supply(arguments.vdd)
         if arguments.bench == "words":
-            return words(*read(arguments.file or run_folder() / WORDS_FILE, WORDS_SIGNALS, label), vdd)
+            return words(*read(arguments.file or run_folder() / WORDS_FILE, WORDS_SIGNALS, label), vdd,
+                         arguments.codes)
         return delta(arguments.files or sorted(run_folder().glob(DELTA_FILES)), vdd)
 
     return report("latch_bank", measured, form)

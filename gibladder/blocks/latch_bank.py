@@ -22,12 +22,17 @@ RISER = 0.145                   # half width of a Metal5 riser, as wide as its v
 STRAP = 1.2                     # VSS strap at each end of the block
 HEAD_GAP = 1.0                  # from the head to the first latch, past the n-well notch rule
 
+# CELLS IN PARALLEL at each stage from the precharge NAND to PRE_B
+PRECHARGE_NANDS = 3
+PRECHARGE_PREDRIVERS = 4
+PRECHARGE_DRIVERS = 4
+
 
 @dataclass(frozen=True)
 class LatchBank(Composite):
     name: str = "latch_bank"
     taps: int = count(16, 2, 16)
-    precharge_delay: int = count(3, 1, 7)       # inverter_tap stages that set the precharge pulse width
+    precharge_delay: int = count(3, 1, 7)       # inverter stages that set the precharge pulse width
 
     def check(self):
         if self.taps & (self.taps - 1):
@@ -55,17 +60,18 @@ class LatchBank(Composite):
         found = []
 
         # PRECHARGE PULSE, active low from the rising edge of CLK_REF
-        # The first delay stage is the short-channel pulse_inverter. It ends the pulse about 0.07 T_tap sooner,
-        # which splits the time before REF[15] more evenly between the restore and the end of the precharge.
+        # At ss and -40 C the short-channel drivers are as slow as at 125 C while the ladder is faster, so PRE_B
+        # has the least time there. The parallel drivers keep every edge short enough that the pulse reaches
+        # the rail, and only the last delay stage has the long channel, so the pulse is no wider than it must be.
         source = "CLK_REF"
         for step in range(1, self.precharge_delay + 1):
-            found.append((f"XPD{step}", "pulse_inverter" if step == 1 else "inverter_tap", (source, f"PD{step}")))
+            kind = "inverter_tap" if step == self.precharge_delay else "pulse_inverter"
+            found.append((f"XPD{step}", kind, (source, f"PD{step}")))
             source = f"PD{step}"
-        found += [("XPN", "pulse_nand", (source, "CLK_REF", "PN")),
-                  ("XPB1", "bank_predriver", ("PN", "PB")),
-                  ("XPB2", "bank_predriver", ("PN", "PB")),
-                  ("XPO1", "bank_driver", ("PB", "PRE_B")),
-                  ("XPO2", "bank_driver", ("PB", "PRE_B"))]
+        for prefix, cell, nets, copies in (("XPN", "pulse_nand", (source, "CLK_REF", "PN"), PRECHARGE_NANDS),
+                                           ("XPB", "bank_predriver", ("PN", "PB"), PRECHARGE_PREDRIVERS),
+                                           ("XPO", "bank_driver", ("PB", "PRE_B"), PRECHARGE_DRIVERS)):
+            found += [(f"{prefix}{copy}", cell, nets) for copy in range(1, copies + 1)]
 
         # CAPTURE CLOCK
         found += [("XCB", "bank_predriver", ("CLK_SMPL", "CB")),
@@ -91,8 +97,7 @@ class LatchBank(Composite):
         # HEAD: precharge pulse and capture clock drivers
         head = layout.create_cell(f"{self.name}_head")
         row = Row(head, ROW)
-        for name in [f"XPD{step}" for step in range(1, self.precharge_delay + 1)] + ["XPN", "XPB1", "XPB2", "XPO1",
-                                                                                   "XPO2", "XCB", "XCO"]:
+        for name in [name for name in instances if not name.startswith(("XL", "XF"))]:
             row.put(name, *instances[name])
         for net in [f"PD{step}" for step in range(1, self.precharge_delay + 1)] + ["PN", "PB", "CB"]:
             row.route(net)
