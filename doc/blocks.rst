@@ -160,14 +160,21 @@ Circuit
 ~~~~~~~
 
 The precharge pulse (the paper's CLK_REF,pulse) is a pulse_nand of CLK_REF and CLK_REF delayed and inverted
-by a pulse_inverter and two inverter_tap stages, so it is active low for about three inverter delays after
-each rising edge of CLK_REF and scales with the ladder over PVT. The first stage has the short channel of the
-pulse generators' inverters, which ends the pulse about 0.07 T_tap sooner than an inverter_tap would.
-CLK_REF drives the NAND input next to the output, which is the faster one. Two bank_predriver and two bank_driver cells in parallel carry the pulse to the 16 latches as
-PRE_B. CLK_SMPL reaches the 16 flip-flops through one bank_predriver and one bank_driver. The precharge
-starts a whole sampling window after the capture of the previous word and must end before REF[15] begins,
-which leaves it about 1.7 T_tap from the CLK_REF edge. Three gate delays of that go to the drivers, which is
-why they are sized for the 0.13 pF of PRE_B (about half of it wiring) rather than for the latches alone.
+by two pulse_inverter stages and an inverter_tap, so it is active low for about three inverter delays after
+each rising edge of CLK_REF. CLK_REF drives the NAND input next to the output, which is the faster one. Three
+pulse_nand cells, four bank_predriver cells and four bank_driver cells in parallel carry the pulse to the 16
+latches as PRE_B. CLK_SMPL reaches the 16 flip-flops through one bank_predriver and one bank_driver. The
+precharge starts a whole sampling window after the capture of the previous word and must end before REF[15]
+begins, which leaves it about 1.7 T_tap from the CLK_REF edge, and three gate delays of that go to the drivers.
+
+The drivers are sized for the 0.13 pF of PRE_B (about half of it wiring), and for fast edges rather than for
+the least delay. The reason is the slow and cold crossing (ss, 1.08 V, -40 C). There the short-channel
+devices are about as slow as at ss and 125 C, while the ladder's long-channel taps are 17% faster, so the
+precharge has the least time of any corner. With two bank_predriver and two bank_driver cells the pulse lost
+its depth on the way to the line. PRE_B went no lower than 0.24 V, node X of a discharged latch reached only
+0.7 V, and every word came out as zeros. The stronger drivers widen the pulse as well, so the delay stages
+were shortened to two short-channel stages and one long-channel stage, which leaves room on both sides of the
+pulse at every corner (see the figures below).
 
 The latch's series NMOS pair is 1.0 um each at 0.13 um, the widest that keeps the row height, and its
 precharge PMOS 1.0 um. delta is set by node X's capacitance against the current of the series pair, and the
@@ -178,16 +185,16 @@ Layout
 ~~~~~~
 
 The bank has two rows, mirrored about a shared VDD band like the ladder. The lower row holds the latches and,
-at the left end, the precharge pulse generator and both drivers. The upper row holds the flip-flops. Latch k
+at the left end, the precharge pulse generator and the drivers of PRE_B and the capture clock. The upper row holds the flip-flops. Latch k
 sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um pitch. With the ladder's origin
-placed 14.39 um to the right of the bank's, every REF[k] pin of the bank lies at the x of the ladder's REF[k]
+placed 34.16 um to the right of the bank's, every REF[k] pin of the bank lies at the x of the ladder's REF[k]
 pin, so each can be joined by one straight riser. Each flip-flop is placed so that its D pin is directly
 above its latch's OUT pin, and a Metal5 riser joins them.
 
 PRE_B and the capture clock are Metal4 lines along their rows, each reaching every cell's pin through a
 Via3. IN_PULSE is a binary tree of Metal4 levels joined by Metal5 risers, with its root in the middle of the
 bank. Every latch is the same length of Metal4 and Metal5 away from the root, so the input edge reaches
-every latch at the same time. The block is 348.5 um by 9.1 um.
+every latch at the same time. The block is 368.3 um by 9.1 um.
 
 The planted fault latch_precharge_open (tests/faults/latch_precharge_open.patch) places REF[5]'s latch as a
 copy whose precharge PMOS has lost the Metal1 strip from its drain to node X, and signoff's lvs must fail on
@@ -196,12 +203,13 @@ it.
 Figures
 ~~~~~~~
 
-Two benches drive the extracted bank (parasitics = "rc") at the corners of the specification. Both place
-the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to 100%, on the timing of the
+The benches drive the extracted bank (parasitics = "rc"). latch_words and latch_delta run at the corners of
+the specification, and place the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to 100%, on the timing of the
 extracted reference_time_generator (run at 8c22eb3): REF[15] starts 467.8, 736.2 and 315.7 ps after the
 CLK_REF edge at tt, ss and ff, one T_tap apart, 0.90, 0.92 and 0.89 T_tap wide, and REF[0] 0.38 T_tap wide.
 CLK_REF and CLK_SMPL come from sources at the bank's ports. gibladder.benches.latch_bank reads the
 waveforms. The decks take the corner's timing from its supply, because signoff passes them nothing else.
+latch_cold places its pulses in the same way on the timing of the slow and cold crossing.
 
 latch_words (benches/latch_bank_words.sp) converts six times 12.5 ns apart: no input pulse, then codes 11,
 14, 11, 1 and 31. An odd code 2k+1 puts the input pulse over REF[k] alone (from 0.05 T_tap before its start
@@ -216,24 +224,33 @@ discharged in the last conversion. The margins are the least over the conversion
 - capture settling: the CLK_SMPL edge after every latch output has entered the band within 10% of a rail
   in which it stays.
 
-The table comes from ``signoff sim signoff/pulse_adc.toml latch_words --corner CORNER`` (signoff 1.6c) at
-commit bd0b426. ``signoff run`` holds the same figures in the bank's four rows at every corner.
+The table comes from ``signoff sim signoff/pulse_adc.toml latch_words --corner CORNER`` at commit d4717df.
+``signoff run`` holds the same figures in the bank's four rows at every corner.
 
 ======  ===========  ==================  ================  ===================
 corner  wrong words  precharge (ps)      restore (ps)      capture settle (ps)
 ======  ===========  ==================  ================  ===================
-tt      0            37.5                62.4              279.4
-ss      0            73.3                111.3             429.9
-ff      0            28.5                27.1              197.3
+tt      0            88.3                66.4              280.2
+ss      0            139.3               127.4             431.1
+ff      0            62.3                31.6              197.6
 ======  ===========  ==================  ================  ===================
 
 Every captured word was the expected one at every corner (65535, 65503, 65343, 65503, 65534 and 32767),
 so a latch discharged in one conversion is fully precharged for the next, and REF[0] followed by REF[15]
-leaves nothing behind. The precharge and restore margins are small, because the whole precharge must fit
-between the CLK_REF edge and REF[15], 1.7 T_tap, of which the drivers take about 0.6 T_tap. The two share
-what is left, and the first delay stage is chosen to split it about evenly. The rows hold each at 10 ps, so
-that neither can be traded for the other unseen. With an inverter_tap as the first stage (commit b63f02c),
-the precharge margins were 21.4, 42.9 and 17.3 ps and the restore margins 78.3, 143.2 and 37.4 ps.
+leaves nothing behind. The whole precharge must fit between the CLK_REF edge and REF[15], 1.7 T_tap, and the
+rows hold the precharge and restore margins each at 10 ps, so that neither can be traded for the other
+unseen. ff leaves the restore the least room.
+
+latch_cold (benches/latch_bank_cold.sp) holds the bank at the slow and cold crossing (ss, 1.08 V, -40 C),
+where the precharge has the least time. It converts code 1, code 31 and no input 12.5 ns apart, so that
+latch 0 at the far end of PRE_B and latch 15 next to its drivers are each restored once, and the third word
+shows both. The deck carries that crossing's ladder timing, because its four rows run only there (ss with
+``at = {temp = -40}``). The extracted reference_time_generator gives a tap of 358.2 ps there, REF[15] starting
+632.9 ps after CLK_REF, pulses of 0.97 T_tap and REF[0] of 0.40 T_tap (``signoff sim signoff/pulse_adc.toml
+ref_pulses --corner ss --at temp=-40`` at commit 7b59c7a). CLK_SMPL rises 0.66 ns after the end of REF[0],
+the ss corner's 0.8 ns scaled by the tap. ``signoff sim signoff/pulse_adc.toml latch_cold --corner ss --at
+temp=-40`` at commit d4717df gives the words 65534, 32767 and 65535, a precharge margin of 79.8 ps, a
+restore margin of 69.1 ps and a capture settle margin of 300.8 ps.
 
 latch_delta (benches/latch_bank_delta.sp) finds the smallest overlap that discharges latches 15, 8 and 0. Each
 run converts twice. In the first conversion the input pulse rises inside REF[k] and outlasts it (the end
@@ -241,7 +258,7 @@ overlap, REF end minus IN start), and in the second it starts before REF[k] and 
 overlap). A coarse pass in steps of 0.08 T_tap brackets each overlap, and a fine pass steps through the
 bracket in sevenths of that (3.2, 4.9 and 2.2 ps at tt, ss and ff). Every run of either pass writes its own
 file. The figures are from ``signoff sim signoff/pulse_adc.toml latch_delta --corner CORNER`` at commit
-e465b8e, and the same overlaps came out at b63f02c, before the precharge chain changed.
+d4717df, and the same overlaps came out at e465b8e, before the precharge drivers changed.
 
 ======  ======  ======  ======  ======  ======  ======  ==========  ===============
 corner  end 15  start   end 8   start   end 0   start   delta (ps)  delta / T_tap
@@ -261,9 +278,9 @@ gives 47.6 ps at tt, so the extracted wiring of node X adds about a fifth.
 
 The delta bench also reads the outputs of the three tested latches at each capture, and prints the least
 settle margin over every overlap it tries (the capture settle margin above, for overlaps near delta). In
-the same runs it is 60.6 ps at tt and 73.8 ps at ff, but -256.5 ps at ss. There, an end overlap of 88.8 ps
+the same runs it is 57.3 ps at tt and 71.9 ps at ff, but -262.8 ps at ss. There, an end overlap of 88.8 ps
 on latch 0, 4.9 ps short of its delta, pulls node X down part way, and the keeper brings it back so slowly
-that the latch output re-enters the band within 10% of VDD only 256 ps after CLK_SMPL. Latch 0 is the
+that the latch output re-enters the band within 10% of VDD only 263 ps after CLK_SMPL. Latch 0 is the
 worst case, because its overlap ends nearest to the capture. The keeper loop regenerates slowly, because
 keeper_nand's 0.3 um by 0.5 um devices drive node X, and the same devices set how hard the keeper fights
 the discharge, so a faster loop raises delta, which is already 0.217 T_tap at ss against the plan's 0.23.
@@ -295,18 +312,18 @@ as at ss, from the other side of delta.
 The ladder bench (latch_ladder, benches/latch_bank_ladder.sp) repeats latch_words with an extracted
 reference_time_generator making REF[15:0] from the same CLK_REF. The input pulse and the capture clock
 are still placed on the extracted ladder's timing, as in latch_words. Its figures come from
-``signoff sim signoff/pulse_adc.toml latch_ladder --corner CORNER`` at commit bd0b426. It runs several
+``signoff sim signoff/pulse_adc.toml latch_ladder --corner CORNER`` at commit d4717df. It runs several
 times longer than latch_words, so make figures runs it and CI does not.
 
 ======  ===========  ==================  ================  ===================
 corner  wrong words  precharge (ps)      restore (ps)      capture settle (ps)
 ======  ===========  ==================  ================  ===================
-tt      0            17.3                62.3              277.7
-ss      0            43.1                111.1             422.1
-ff      0            15.0                27.0              197.3
+tt      0            68.9                65.7              278.4
+ss      0            110.0               129.7             423.4
+ff      0            48.9                28.7              197.4
 ======  ===========  ==================  ================  ===================
 
-Every word is right with the ladder's own pulses too. The precharge margins are 14 to 30 ps smaller than
+Every word is right with the ladder's own pulses too. The precharge margins are 13 to 29 ps smaller than
 with the placed pulses, because REF[15] starts 447.5, 707 and 302 ps after an ideal CLK_REF ramp, against
 467.8, 736.2 and 315.7 ps in the run that measured the ladder through two inverter_tap stages. The timing
 generator's CLK_REF edge will decide which of the two holds.

@@ -484,3 +484,21 @@ block benches at 992186c; it is a prediction, not a sign-off.
        until the timing generator is drawn.
      - The model study's clip errors; the transistor-level conversions at
        0 V and 0.66 V come with ``missing:bench:transitions``.
+
+Findings of the crossings
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, 1.08 V and -40 C the precharge pulse lost its depth in the
+       drivers, and every captured word was zero.
+     - Three NANDs, four predrivers and four drivers, and one long-channel
+       delay stage.
+     - The latch_cold bench and its four rows.
