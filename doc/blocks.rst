@@ -170,11 +170,10 @@ begins, which leaves it about 1.7 T_tap from the CLK_REF edge, and three gate de
 The drivers are sized for the 0.13 pF of PRE_B (about half of it wiring), and for fast edges rather than for
 the least delay. The reason is the slow and cold crossing (ss, 1.08 V, -40 C). There the short-channel
 devices are about as slow as at ss and 125 C, while the ladder's long-channel taps are 17% faster, so the
-precharge has the least time of any corner. With two bank_predriver and two bank_driver cells the pulse lost
-its depth on the way to the line. PRE_B went no lower than 0.24 V, node X of a discharged latch reached only
-0.7 V, and every word came out as zeros. The stronger drivers widen the pulse as well, so the delay stages
-were shortened to two short-channel stages and one long-channel stage, which leaves room on both sides of the
-pulse at every corner (see the figures below).
+precharge has the least time of any corner. Each stage drives at most about four times its own gate width, so
+that the pulse reaches the rail on the line there. Only the last delay stage has the long channel, which
+keeps the pulse short enough to end before REF[15] at that crossing and long enough for the restore at ff
+(see the figures below).
 
 The latch's series NMOS pair is 1.0 um each at 0.13 um, the widest that keeps the row height, and its
 precharge PMOS 1.0 um. delta is set by node X's capacitance against the current of the series pair, and the
@@ -185,11 +184,11 @@ Layout
 ~~~~~~
 
 The bank has two rows, mirrored about a shared VDD band like the ladder. The lower row holds the latches and,
-at the left end, the precharge pulse generator and the drivers of PRE_B and the capture clock. The upper row holds the flip-flops. Latch k
-sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um pitch. With the ladder's origin
-placed 34.16 um to the right of the bank's, every REF[k] pin of the bank lies at the x of the ladder's REF[k]
-pin, so each can be joined by one straight riser. Each flip-flop is placed so that its D pin is directly
-above its latch's OUT pin, and a Metal5 riser joins them.
+at the left end, the precharge pulse generator and the drivers of PRE_B and the capture clock. The upper row
+holds the flip-flops. Latch k sits under the same slot as the ladder's REF[k], at the ladder's 19.42 um
+pitch. With the ladder's origin placed 34.16 um to the right of the bank's, every REF[k] pin of the bank
+lies at the x of the ladder's REF[k] pin, so each can be joined by one straight riser. Each flip-flop is
+placed so that its D pin is directly above its latch's OUT pin, and a Metal5 riser joins them.
 
 PRE_B and the capture clock are Metal4 lines along their rows, each reaching every cell's pin through a
 Via3. IN_PULSE is a binary tree of Metal4 levels joined by Metal5 risers, with its root in the middle of the
@@ -204,9 +203,10 @@ Figures
 ~~~~~~~
 
 The benches drive the extracted bank (parasitics = "rc"). latch_words and latch_delta run at the corners of
-the specification, and place the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to 100%, on the timing of the
-extracted reference_time_generator (run at 8c22eb3): REF[15] starts 467.8, 736.2 and 315.7 ps after the
-CLK_REF edge at tt, ss and ff, one T_tap apart, 0.90, 0.92 and 0.89 T_tap wide, and REF[0] 0.38 T_tap wide.
+the specification, and place the reference pulses and the input pulse as ramps of 0.15 T_tap from 0 to
+100%, on the timing of the extracted reference_time_generator (run at 8c22eb3): REF[15] starts 467.8,
+736.2 and 315.7 ps after the CLK_REF edge at tt, ss and ff, one T_tap apart, 0.90, 0.92 and 0.89 T_tap
+wide, and REF[0] 0.38 T_tap wide.
 CLK_REF and CLK_SMPL come from sources at the bank's ports. gibladder.benches.latch_bank reads the
 waveforms. The decks take the corner's timing from its supply, because signoff passes them nothing else.
 latch_cold places its pulses in the same way on the timing of the slow and cold crossing.
