@@ -269,12 +269,14 @@ ss      88.8    83.9    88.8    78.9    93.7    74.0    93.7        0.217
 ff      39.0    32.5    36.8    30.3    39.0    28.2    39.0        0.206
 ======  ======  ======  ======  ======  ======  ======  ==========  ===============
 
-delta is the largest of the six, and lies inside the plan's 0.175 to 0.23 T_tap at every corner. The three
-latches agree within one fine step, so the input tree and the PRE_B line add no skew that the bench can
-see. The start overlap is the smaller one. There IN is already high when REF arrives on the upper device,
-next to X, so the inner node of the pair already sits at VSS. On the end overlap REF has been high first, the inner
-node has charged from X through the upper device, and IN must discharge it as well. The schematic
-gives 47.6 ps at tt, so the extracted wiring of node X adds about a fifth.
+delta is the largest of the six, and with the bench's ramps of 0.15 T_tap at the bank's ports it lies inside
+the plan's 0.175 to 0.23 T_tap at every corner. With each REF driven through the ladder's own output inverter
+(pulse_inverter) a latch needs more end overlap than this, so the delta that sizes the input pulse must be
+taken with the ladder's own pulses. The three latches agree within one fine step, so the input tree and the
+PRE_B line add no skew that the bench can see. The start overlap is the smaller one. There IN is already high
+when REF arrives on the upper device, next to X, so the inner node of the pair already sits at VSS. On the end
+overlap REF has been high first, the inner node has charged from X through the upper device, and IN must
+discharge it as well. The schematic gives 47.6 ps at tt, so the extracted wiring of node X adds about a fifth.
 
 The delta bench also reads the outputs of the three tested latches at each capture, and prints the least
 settle margin over every overlap it tries (the capture settle margin above, for overlaps near delta). In
@@ -392,12 +394,15 @@ gain_trim cell of the plan is not needed and its row is dropped. The boost leg (
 sampling switch.
 
 The plan starts from 5 reference units (2 uA a unit) and a 20 um follower, for a 400 fF node. The extracted
-node is about twice that: 856 fF at tt with GAIN 7, of which 401 fF is the capacitor and the rest the
-drains of the mirror outputs and switches and the mirror's output tracks (the trim outputs that are on add
-their own tracks). With 2 uA units the top word gave about 275 mV of full scale at tt and 198 mV at ff. With
-3 reference units and 12 fixed units, the word nearest 320 mV is 7, 1 and 14 at tt, ss and ff, one word
-inside each end of the range. The follower was widened to 40 um with the current, to keep V_SG near the
-plan's 0.48 V to 0.50 V at the tt need. The largest gain step is one unit in 12, 8.3 %.
+node is about twice that: 856 fF at tt with GAIN 7, of which 401 fF is the capacitor and the rest the drains
+of the mirror outputs and switches and the mirror's output tracks (the trim outputs that are on add their own
+tracks). With 2 uA units the top word gave about 275 mV of full scale at tt and 198 mV at ff. With 3 reference
+units and 12 fixed units, the word whose slope gives a full scale nearest 320 mV is 7 at tt and 14 at ff. At
+ss even GAIN 0 lies above 320 mV: its slope, 49 mV/ns, over 16 taps of 431.6 ps gives about 338 mV
+(``miss:model_ss_prediction``). These words come from the slope alone; the calibrated words (GAIN 2 at tt,
+GAIN 6 at ff, see the model notes) come from the input-referred transfer. The follower was widened to 40 um
+with the current, to keep V_SG near the plan's 0.48 V to 0.50 V at the tt need. The largest gain step is one
+unit in 12, 8.3 %.
 
 The sampling switch was sized by a schematic sweep with ideal currents: its on-resistance and channel
 charge change with the node voltage and are the largest source of the settling bow (see Figures). With
@@ -468,7 +473,7 @@ V_S&R at 0.36 V (V, of VDD)             0.926, 0.772   0.873, 0.808   0.954, 0.7
 residue time constant (ns)              1.18           1.62           1.10
 VTC bow, input-referred (mV)            6.99           4.13           6.42           5.0
 GAIN word picked                        7              1              14
-full scale at that word (mV)            326            324            322
+full scale at that word (mV)            326            (324)          322
 input-referred full scale (mV)          405            435            450
 slope at GAIN 0, 7, 15 (mV/ns)          52, 73, 102    49, 68, 94     55, 78, 108
 V_S&R at 0.19 V, GAIN 0 (V)             0.769          0.740          0.775
@@ -480,6 +485,9 @@ largest gain step (%)                   8.33           8.33           8.33      
 I_ramp(15) / I_ramp(0)                  2.25           2.24           2.25
 node capacitance at GAIN 7 (fF)         856            904            817
 ======================================  =============  =============  =============  ======
+
+The ss full scale in brackets does not come from a measured slope: it is GAIN 7's slope scaled by GAIN 1's
+current, and GAIN 0's measured slope already gives more than 320 mV at ss (see Circuit).
 
 The ramp current of every word, from gain_range at 23cc71d:
 

@@ -502,3 +502,21 @@ Findings of the crossings
      - Three NANDs, four predrivers and four drivers, and one long-channel
        delay stage.
      - The latch_cold bench and its four rows.
+
+Corrections to the notes
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - Four statements claimed more than held: full scale, the ss word
+       nearest 320 mV, the latch delta, power.
+     - Each states its condition: single conversions, tt and ff only,
+       ideal ramps; power seen above 600 uW.
+     - The model and block notes; two pending rows.

@@ -80,7 +80,9 @@ see is then continued along a line through the ones it does see, so that a pair 
 distance. A word outside 0 to 15 is an error.
 
 The reset words are GAIN 2 and OFFSET 15, the pair that calibration picks at tt. The top OFFSET word is already
-the one that tt needs.
+the one that tt needs. Calibration reads the records, so the words it picks are those of single conversions
+after a DC start (see Records); in continuous conversion the ramp is slower, and at these words the full
+scale falls short (see What the misses cost).
 
 Records
 -------
@@ -95,7 +97,8 @@ section           bench                   contents
 ladder            ref_pulses              start and width of REF[15] to REF[0] after the CLK_REF rise
 latches           latch_delta             minimum overlap at the start and end of REF[15], REF[8] and REF[0]
 ramp              vtc_linearity           V_S&R, crossing delay and slope of nine inputs at one GAIN word and
-                                          level, and the slope and V_S&R at GAIN 0, 7 and 15 at the mid input
+                                          level, and the slope and V_S&R at GAIN 0, 7 and 15 at the mid input,
+                                          each from one conversion after a DC start
 gain              gain_range              ramp current of GAIN 0 to 15
 memory            ramp_memory             crossing shift at 0.02 V and 0.36 V after the far input
 comparator        comparator_delay        delay against the ramp's length at 0.75 V and 0.90 V, saturated
@@ -142,8 +145,14 @@ What the misses cost
 
 From the study above (records of the block benches at 992186c; study written by ``make study``). The binding
 rows are codes_reached 32, full scale at least 300 mV, DNL at most 0.9 LSB, INL at most 1 LSB and SNDR at
-least 26 dB. As built, tt and ff are predicted to meet all five (INL 0.62 and 0.65 LSB, DNL 0.17 and 0.16 LSB,
-SNDR 29.6 and 30.1 dB), and ss is predicted to fail all five (19 codes, 251 mV, INL 11.8 LSB, DNL 1.02 LSB,
+least 26 dB. The prediction rests on single conversions, since the records take the ramp from one conversion
+after a DC start. On that footing tt and ff are predicted to meet all five at the calibrated words (full scale
+319.7 and 327.3 mV, INL 0.62 and 0.65 LSB, DNL 0.17 and 0.16 LSB, SNDR 29.6 and 30.1 dB), but in continuous
+conversion at 80 MS/s the ramp mirror's gate settles over about ten conversions to a lower current and the
+ramp is slower: run that way, each input held until settled, the extracted front end at the calibrated words
+(GAIN 2 and OFFSET 15 at tt with the 2.0 ns window, GAIN 6 and OFFSET 11 at ff with the 1.3 ns window) was
+seen with a full scale below 300 mV at both corners. No bench of the project holds that run; it comes with
+``missing:bench:linearity``. ss is predicted to fail all five (19 codes, 251 mV, INL 11.8 LSB, DNL 1.02 LSB,
 SNDR 13.8 dB, with no trim pair in range). The ss prediction is listed as ``miss:model_ss_prediction``.
 
 ``miss:comparator_delay_budget`` costs most, and only at ss, through the lead. The lead that gives the 30/31
