@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -m gibladder cells)
 BENCHES := tap_delay ron mirror_ratio pair_offset capacitance taps ref_pulses latch_words latch_delta latch_ladder \
-	settling vtc_linearity ramp_memory gain_range comparator_delay comparator_kickback comparator_offset \
+	settling vtc_linearity ramp_memory ramp_top gain_range comparator_delay comparator_kickback comparator_offset \
 	offset_sweep offset_steps offset_kick
 MISMATCH_BENCHES := mirror_ratio pair_offset taps ref_pulses latch_delta comparator_offset offset_sweep offset_steps
 NOT_DRAWN := gibladder/layout_check.py gibladder/benches/% gibladder/converter/%  # no view depends on them
@@ -47,6 +47,8 @@ figures: all
 	done; done
 	signoff sim signoff/pulse_adc.toml latch_cold --corner ss --at temp=-40 > build/figures/latch_cold-ss-cold.txt || exit 1
 	cat build/figures/latch_cold-ss-cold.txt
+	signoff sim signoff/pulse_adc.toml ramp_top --corner ss --at temp=-40 --at window=2.57e-9 > build/figures/ramp_top-ss-cold.txt || exit 1
+	cat build/figures/ramp_top-ss-cold.txt
 	for bench in $(MISMATCH_BENCHES); do \
 		signoff sim signoff/pulse_adc.toml $$bench --corner tt --samples 40 > build/figures/$$bench-mismatch.txt || exit 1; \
 		cat build/figures/$$bench-mismatch.txt; \

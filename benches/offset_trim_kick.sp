@@ -16,9 +16,9 @@
 .param after = 1n
 
 * RAMP LENGTHS
-* The start levels are taken from tap 8, 53 of the 74 segments up the string. Each ramp is charged to
+* The start levels are taken from tap 8, 59 of the 80 segments up the string. Each ramp is charged to
 * 50 mV above VDD, or until 0.5 ns before the next reset where the slow corner's long ramps run out of time.
-.param level = {vdd * 53 / 74}
+.param level = {vdd * 59 / 80}
 .param settle = 0.5n
 .param r1 = 5n
 .param r2 = 0.3n

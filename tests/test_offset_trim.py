@@ -17,8 +17,8 @@ SWEEP_BENCH = ROOT / "benches" / "offset_trim_sweep.sp"
 KICK_BENCH = ROOT / "benches" / "offset_trim_kick.sp"
 SEGMENT_BENCH = ROOT / "tests" / "cases" / "rppd_segment_resistance.sp"
 VDD = 1.2
-SEGMENTS = 74
-BOTTOM = 45                     # segments below TAP0
+SEGMENTS = 80
+BOTTOM = 51                     # segments below TAP0
 TRIM = "XT offset3 offset2 offset1 offset0 vref vdd 0 offset_trim"
 
 
@@ -47,7 +47,7 @@ def sweep(tmp_path_factory):
     return folder / offset_trim.SWEEP_FILE
 
 
-# One segment more or less below a tap moves it by 1.35 % of VDD, and a reversed word order moves word 3 to the
+# One segment more or less below a tap moves it by 1.25 % of VDD, and a reversed word order moves word 3 to the
 # tap of word 12, so both fall far outside the 0.5 % allowed.
 def test_sweep_against_the_segment_counts(sweep):
     figures, steps = offset_trim.sweep(sweep), offset_trim.steps(sweep)

@@ -454,6 +454,100 @@ def test_memory_refuses_a_conversion_that_never_crosses(tmp_path):
         sample_ramp.memory(path, VDD)
 
 
+# TOP OF THE RANGE
+TOP_VDD = 1.08
+TOP_SLOPE = 50e6                # V/s after the kick
+KICK = 0.02                     # V, the node's step as the gate opens, over 20 ps
+
+
+def top_files(folder, node, vref, settled=0.80, inputs=(0.02, 0.36), run_input=0.36, slope=TOP_SLOPE, after=3e-9,
+              vref_step=0.0):
+    """Held file of the settled node and Vref at two inputs, and a run whose node sits at `node` until the gate
+    opens, steps up by KICK and then ramps at slope."""
+    inputs = np.array(inputs, dtype=float)
+    levels = np.where(inputs == max(inputs), settled, settled - 0.25)
+    write(folder / sample_ramp.TOP_HELD_FILE, {"v-sweep": inputs, "vin": inputs, "settled": levels,
+                                               "vref": np.array([vref, vref + vref_step])})
+    time = np.arange(0, START + WINDOW + after, STEP)
+    opening = START + WINDOW
+    since = np.clip(time - opening, 0, None)
+    ramp = node + KICK * np.clip(since / 20e-12, 0, 1) + slope * since
+    return write(folder / sample_ramp.TOP_RAMP_FILE, {"time": time, "vin": np.full(time.size, run_input),
+                                                      "time_window": TOP_VDD / VDD * gate(time, opening),
+                                                      "ramp": ramp, "vref": np.full(time.size, vref)})
+
+
+def top(folder):
+    return sample_ramp.top(folder / sample_ramp.TOP_HELD_FILE, folder / sample_ramp.TOP_RAMP_FILE, TOP_VDD)
+
+
+# By hand: the node steps from 0.80 V to 0.82 V and climbs 50 mV/ns to Vref at 0.90 V, 1.6 ns after the opening.
+def test_top_times_a_ramp_that_starts_below_vref(tmp_path):
+    top_files(tmp_path, node=0.80, vref=0.90, settled=0.75)
+    figures = top(tmp_path)
+    assert figures["top_ramp_ns"] == pytest.approx(1.6, abs=0.002)
+    assert figures["settled_margin_mv"] == pytest.approx(150, abs=1e-6)
+    assert figures["open_margin_mv"] == pytest.approx(100, abs=0.1)
+    assert figures["residue_high_mv"] == pytest.approx(50, abs=0.1)
+    assert figures["vref_top_vdd"] == pytest.approx(0.90 / TOP_VDD)
+
+
+# By hand: the ramp's line after the kick is 0.92 V + 50 mV/ns, which met 0.88 V 0.8 ns before the opening.
+def test_top_extends_a_ramp_that_starts_above_vref(tmp_path):
+    top_files(tmp_path, node=0.90, vref=0.88, settled=0.85)
+    figures = top(tmp_path)
+    assert figures["top_ramp_ns"] == pytest.approx(-0.8, abs=0.002)
+    assert figures["settled_margin_mv"] == pytest.approx(30, abs=1e-6)
+
+
+# Crossings just before and just after 0.3 ns are read by the line and by the crossing, and agree with each.
+@pytest.mark.parametrize("crossing_ns", [0.29, 0.31])
+def test_top_reads_either_side_of_the_line_start(tmp_path, crossing_ns):
+    top_files(tmp_path, node=0.80, vref=0.82 + TOP_SLOPE * crossing_ns * 1e-9)
+    assert top(tmp_path)["top_ramp_ns"] == pytest.approx(crossing_ns, abs=0.002)
+
+
+def test_top_takes_the_highest_input_as_the_top(tmp_path):
+    top_files(tmp_path, node=0.80, vref=0.90, settled=0.75)
+    figures = top(tmp_path)
+    assert figures["settled_high_v"] == pytest.approx(0.75) and figures["settled_low_v"] == pytest.approx(0.50)
+
+
+def test_top_refuses_a_falling_sweep(tmp_path):
+    top_files(tmp_path, node=0.80, vref=0.90, inputs=(0.36, 0.02))
+    with pytest.raises(ValueError, match="does not increase"):
+        top(tmp_path)
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"run_input": 0.30}, "not the highest input"),
+    ({"after": 0.5e-9}, "too soon to read the ramp"),
+    ({"vref_step": 0.001}, "VREF .* moves"),
+    ({"slope": 0.0, "node": 0.95}, "does not rise"),
+    ({"slope": 0.0, "vref": 1.0}, "never crosses"),
+])
+def test_top_refuses_a_run_it_cannot_read(tmp_path, options, words):
+    arguments = {"node": 0.80, "vref": 0.90, **options}
+    top_files(tmp_path, **arguments)
+    with pytest.raises(ValueError, match=words):
+        top(tmp_path)
+
+
+def test_top_needs_both_files(tmp_path):
+    top_files(tmp_path, node=0.80, vref=0.90)
+    (tmp_path / sample_ramp.TOP_HELD_FILE).unlink()
+    with pytest.raises(ValueError, match="cannot read"):
+        top(tmp_path)
+
+
+def test_top_needs_its_vref_column(tmp_path):
+    top_files(tmp_path, node=0.80, vref=0.90)
+    path = tmp_path / sample_ramp.TOP_RAMP_FILE
+    path.write_text(path.read_text().replace(" vref", " level", 1))
+    with pytest.raises(ValueError, match="no column for VREF"):
+        top(tmp_path)
+
+
 # COMMAND LINE
 def run(*arguments, env=None):
     return subprocess.run([sys.executable, "-m", "gibladder.benches.sample_ramp", *arguments], capture_output=True, text=True,
@@ -478,6 +572,13 @@ def test_command_line_needs_a_supply(tmp_path):
     settling_files(tmp_path, [0.05] * 3)
     result = run("settling", "--folder", str(tmp_path), env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1 and "SIGNOFF_VDD" in result.stderr
+
+
+def test_command_line_prints_the_top_figures(tmp_path):
+    top_files(tmp_path, node=0.80, vref=0.90, settled=0.75)
+    result = run("top", "--vdd", "1.08", "--folder", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "top_ramp_ns = 1.6000" in result.stdout
 
 
 def test_command_line_needs_a_run_folder():

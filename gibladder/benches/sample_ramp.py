@@ -14,6 +14,8 @@ SLOPE_FILES = "vtc_slope_*.txt"
 VTC_GAIN_FILE = "vtc_gain.txt"
 MEMORY_FILE = "ramp_memory.txt"
 GAIN_FILE = "gain_range.txt"
+TOP_HELD_FILE = "top_held.txt"
+TOP_RAMP_FILE = "top_ramp.txt"
 WORDS = range(16)
 SLOPE_GAINS = (0, 7, 15)
 SCALE_GAIN = 7                  # the slope run whose slope, scaled by current, gives every word's full scale
@@ -25,7 +27,7 @@ FAR_INPUT = 0.1                 # V, a previous input at least this far away cou
 
 
 def label(signal):
-    return {"time_window": "the gate", "vin": "VIN", "ramp": "RAMP"}.get(signal, signal)
+    return {"time_window": "the gate", "vin": "VIN", "ramp": "RAMP", "vref": "VREF"}.get(signal, signal)
 
 
 def openings(time, gate, vdd, path):
@@ -289,6 +291,63 @@ def memory(path, vdd):
             "input_low_v": low, "input_high_v": high, "far_low_v": after_far[low][2], "far_high_v": after_far[high][2]}
 
 
+# TOP OF THE RANGE
+def top_held(path):
+    """Settled node of the lowest and highest input and Vref, from a DC sweep of VIN with the gate closed and the
+    boost off."""
+    _, signals = read(path, ("vin", "settled", "vref"), label, scale="v-sweep")
+    vref = constant(signals["vref"], label("vref"), path)
+    order = np.argsort(signals["vin"])
+    return [(float(signals["vin"][index]), float(signals["settled"][index])) for index in order], vref
+
+
+def top(held_path, ramp_path, vdd):
+    """The highest input's node against Vref at the top OFFSET word: settled, at the gate opening, and the time
+    from the opening to the crossing.
+
+    The switches kick the node up as the gate opens, so a ramp still below Vref SLOPE_SPAN after the opening is
+    timed to its crossing, and any other is timed to where the line through the ramp at SLOPE_SPAN and twice that
+    after the opening meets Vref, which is negative for a ramp that starts above it."""
+    check_supply(vdd)
+    held, held_vref = top_held(held_path)
+    time, signals = read(ramp_path, ("vin", "time_window", "ramp", "vref"), label)
+    vin = constant(signals["vin"], label("vin"), ramp_path)
+    if abs(vin - held[-1][0]) > SAME_INPUT:
+        raise ValueError(f"the run of {ramp_path} samples {vin:g} V, not the highest input of {held_path} "
+                         f"({held[-1][0]:g} V)")
+    opening = only_opening(time, signals["time_window"], vdd, ramp_path)
+    if opening + 2 * SLOPE_SPAN > time[-1]:
+        raise ValueError(f"{ramp_path} ends {(time[-1] - opening) * 1e9:.3f} ns after the gate opens, too soon to "
+                         "read the ramp")
+    ramp, vref = signals["ramp"], signals["vref"]
+    above = ramp - vref
+    early, late = (float(np.interp(opening + span, time, above)) for span in (SLOPE_SPAN, 2 * SLOPE_SPAN))
+    if early < 0:
+        found = crossings(time, above, 0.0, rising=True)
+        found = found[found > opening + SLOPE_SPAN]
+        if not found.size:
+            raise ValueError(f"RAMP never crosses VREF after the gate opens at {opening * 1e9:.3f} ns in {ramp_path}")
+        ramp_time = float(found[0]) - opening
+    else:
+        if not late > early:
+            raise ValueError(f"RAMP does not rise after the gate opens in {ramp_path}")
+        ramp_time = SLOPE_SPAN - early * SLOPE_SPAN / (late - early)
+    level = float(np.interp(opening, time, vref))
+    node = float(np.interp(opening, time, ramp))
+    (_, settled_low), (_, settled_high) = held[0], held[-1]
+    return {
+        "vref_top_v": held_vref,
+        "vref_top_vdd": held_vref / vdd,
+        "settled_low_v": settled_low,
+        "settled_high_v": settled_high,
+        "settled_margin_mv": (held_vref - settled_high) * 1e3,
+        "open_high_v": node,
+        "open_margin_mv": (level - node) * 1e3,
+        "residue_high_mv": (node - settled_high) * 1e3,
+        "top_ramp_ns": ramp_time * 1e9,
+    }
+
+
 # GAIN RANGE
 def gain_range(path):
     current = currents(path)
@@ -303,8 +362,8 @@ def gain_range(path):
 # COMMAND LINE
 def main(argv=None):
     parser = Parser(prog="python3 -m gibladder.benches.sample_ramp",
-                    description="Settling, voltage-to-time linearity, memory and gain range of sample_ramp from "
-                                "ngspice wrdata files.")
+                    description="Settling, voltage-to-time linearity, memory, top of the range and gain range of "
+                                "sample_ramp from ngspice wrdata files.")
     benches = parser.add_subparsers(dest="bench", required=True, parser_class=Parser)
     settling_bench = benches.add_parser("settling", help="residue at the gate opening across the input range")
     settling_bench.add_argument("--folder", help="folder of the settling files, by default $SIGNOFF_DIR")
@@ -312,9 +371,11 @@ def main(argv=None):
     vtc_bench.add_argument("--folder", help="folder of the vtc files, by default $SIGNOFF_DIR")
     memory_bench = benches.add_parser("memory", help="crossing shift after a far input")
     memory_bench.add_argument("file", nargs="?", help=f"waveform file, by default $SIGNOFF_DIR/{MEMORY_FILE}")
+    top_bench = benches.add_parser("top", help="the highest input's node and ramp time against the top Vref word")
+    top_bench.add_argument("--folder", help="folder of the top files, by default $SIGNOFF_DIR")
     gain_bench = benches.add_parser("gain", help="ramp current of every GAIN word")
     gain_bench.add_argument("file", nargs="?", help=f"DC sweep file, by default $SIGNOFF_DIR/{GAIN_FILE}")
-    for bench in (settling_bench, vtc_bench, memory_bench):
+    for bench in (settling_bench, vtc_bench, memory_bench, top_bench):
         bench.add_argument("--vdd", help="supply in volts, by default $SIGNOFF_VDD")
 
     def measured():
@@ -327,6 +388,9 @@ def main(argv=None):
             folder = Path(arguments.folder) if arguments.folder else run_folder()
             return vtc(sorted(folder.glob(VTC_FILES)), sorted(folder.glob(SLOPE_FILES)), folder / VTC_GAIN_FILE,
                        supply(arguments.vdd))
+        if arguments.bench == "top":
+            folder = Path(arguments.folder) if arguments.folder else run_folder()
+            return top(folder / TOP_HELD_FILE, folder / TOP_RAMP_FILE, supply(arguments.vdd))
         if arguments.bench == "memory":
             return memory(arguments.file or run_folder() / MEMORY_FILE, supply(arguments.vdd))
         return gain_range(arguments.file or run_folder() / GAIN_FILE)

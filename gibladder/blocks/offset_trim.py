@@ -281,7 +281,7 @@ def reserve(row, net, line, low, high):
                                             high if high is not None else end))
 
 
-register(RppdString(name="vref_string", bottom=45, top=14))
+register(RppdString(name="vref_string", bottom=51, top=14, stack=17))
 register(TransmissionGate(name="vref_switch", nmos_width=1.0, pmos_width=2.0, length=0.5, fingers=2))
 register(CmimArray(name="vref_decoupler", width=18.6, length=8.6, groups=(6,), rows=2))
 register(OffsetTrim())
