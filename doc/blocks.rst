@@ -434,10 +434,11 @@ instance.
 Figures
 ~~~~~~~
 
-Four benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
-signoff 1.6c). Each takes the corner from its supply, because signoff passes it nothing else. IREF is an
-ideal 10 uA sink, and a fixed level of VDD - 0.18 V, the highest Vref that the plan allows against the
-mirror's headroom, stands in for Vref. The sampling window is 2.0, 3.1 and 1.3 ns at tt, ss and ff.
+Five benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
+signoff 1.6c). Each takes the corner from its supply, and a crossing takes its window as a parameter of
+its row. IREF is an ideal 10 uA sink. In all but ramp_top a fixed level of VDD - 0.18 V, the highest Vref
+that the plan allows against the mirror's headroom, stands in for Vref. The sampling window is 2.0, 3.1 and
+1.3 ns at tt, ss and ff.
 
 - gain_range (benches/sample_ramp_gain.sp) holds RAMP at 0.75 V, inside the ramp's span at every corner,
   through an inductor that is a short for the DC currents and open at 100 MHz. It reads I_ramp at every
@@ -456,6 +457,15 @@ mirror's headroom, stands in for Vref. The sampling window is 2.0, 3.1 and 1.3 n
 - ramp_memory (benches/sample_ramp_memory.sp) converts 0.02, 0.02, 0.36, 0.36 and 0.02 V at 12.5 ns and
   compares each end of the range after the far input with the same input after itself, input-referred by the
   slope at the crossing. The first conversion starts the node at VDD and only sets the state.
+- ramp_top (benches/sample_ramp_top.sp) samples the top input, 0.36 V, once from a node at VDD, with the
+  extracted offset_trim at OFFSET 15 giving Vref in place of the fixed level, at the GAIN word that
+  calibration takes (3 at tt, 7 at ff, and 0 at ss, where even GAIN 0 gives more than the full scale). It
+  reports the settled node and the node at the gate opening against Vref, and the time from the opening to
+  the ramp's crossing. The switches kick the node up as the gate opens (38 mV at ss and -40 C, 52 mV at ff,
+  within 50 ps), so a ramp still below Vref 0.3 ns after the opening is timed to its crossing, and any other
+  to where the line through the ramp at 0.3 ns and 0.6 ns meets Vref, which is negative for a ramp that
+  starts above it. The slow and cold crossing (ss, 1.08 V, -40 C) runs with the ss window scaled by the
+  ladder's tap delay there, 2.57 ns (358.2 ps against 431.6 ps).
 
 gibladder.benches.sample_ramp reads the waveforms. The gain figures are from commit 23cc71d, the settling and
 memory figures from f46d30b, which only moved the two benches' GAIN words to those that vtc_linearity picks,
@@ -514,9 +524,41 @@ GAIN  I_ramp tt (uA)   I_ramp ss (uA)   I_ramp ff (uA)
 
 The gain steps are one unit in 12 to 27, so the largest is at the bottom of the range. The residue's
 linear part (about 31 mV across the range at tt) is a gain error, which is why the input-referred full
-scale is larger than the slope's. The mean residue is 93 mV at tt, against the plan's 50 mV to 60 mV, so V_S&R of the top input is
-0.81 VDD at ss, at the plan's top tap. At ss the top input's ramp therefore crosses the VDD - 0.18 V level
-5 ps after the gate opens. The offset trim and the comparator must take this into account.
+scale is larger than the slope's. The mean residue is 93 mV at tt, against the plan's 50 mV to 60 mV.
+
+The top of the input range must start its ramp below Vref at the top OFFSET word, with at least the 0.3 ns
+before the crossing that the period gives the 30/31 transition. ramp_top at commit 6546302, with the raised
+Vref string:
+
+=============================================  ========  ========  ========  ============  =============
+figure                                         tt        ss        ff        ss, -40 C     target
+=============================================  ========  ========  ========  ============  =============
+GAIN word                                      3         0         7         0
+Vref at OFFSET 15 (V)                          0.9897    0.8908    1.0886    0.8907
+settled node at 0.36 V (V)                     0.8298    0.8051    0.8217    0.8815
+settled node below Vref (mV)                   159.9     85.7      266.9     9.2           at least 0
+node at the gate opening (V)                   0.9403    0.8903    0.9642    0.9442
+gate opening to the crossing (ns)              0.625     -0.279    1.321     -1.619        at least 0.3
+=============================================  ========  ========  ========  ============  =============
+
+The rows top_settled_margin and cold_top_settled_margin hold at every corner and at the crossing. The rows
+top_ramp_time and cold_top_ramp_time miss at ss and at the crossing, and stand in signoff/pending with their
+tries. At ss the residue (85 mV) and the kick of the opening put the node at and then above Vref. At -40 C
+the follower's V_SG is larger, so the settled node sits 76 mV higher than at 125 C, and only 9 mV below the
+top word. The top tap cannot rise further, because it already leaves only 0.189 V of mirror headroom at ss.
+What the row needs is a lower V_S&R, which a wider follower gives. On the extracted block, with the raised
+string:
+
+- A 240 um follower (24 fingers) gives 0.61 ns at the crossing and 2.53 ns at ss, but takes the settling
+  bow from 2.94, 3.02 and 0.90 mV to 2.38, 5.94 and 2.32 mV at tt, ss and ff.
+- A 160 um follower (16 fingers) gives 0.28 ns at the crossing, with the bow at 3.34, 8.55 and 1.65 mV.
+
+On the schematic, with the top tap at 0.831 of VDD, followers of 60 um and 80 um and a 40 um follower 0.3 um
+and 0.2 um long left the crossing's ramp line 0.5 ns to 1.0 ns before the opening, with the settling bow at
+ss between 7.5 and 8.9 mV against 3.3 mV. The cause was not separated. The likely one is the sampling
+switches, whose on-resistance peaks where their NMOS and PMOS are equally weak, a point that the lower node
+range comes closer to. Each of these would worsen a listed miss by more than a tenth, so the follower stays
+at 40 um.
 
 Three design targets are missed, and none is yet a specification row. Each is listed in signoff/pending with
 its figures:
@@ -555,8 +597,11 @@ Checks
 tests/test_sample_ramp_reader.py runs the measurement code on synthetic waveforms: a ramp that never crosses, a
 node that is still moving away from its settled value when the gate opens, a residue that does not decay,
 unequal deviations and shifts in both orders, a word that is not the nearest to 320 mV, and garbled, short and
-missing files, each of which must fail. tests/test_ramp_hand.py compares the tt figures of the extracted runs
-above (tests/cases/sample_ramp_tt.txt) with hand estimates:
+missing files, each of which must fail. For ramp_top it times a ramp that starts 80 mV below Vref (1.6 ns by
+hand) and extends one that starts above it (-0.8 ns by hand), reads crossings at 0.29 ns and 0.31 ns on either
+side of the line's start, and refuses a run of another input, a run too short to read, a Vref that moves, a ramp
+that never rises or never crosses, a falling sweep and a missing file or column. tests/test_ramp_hand.py
+compares the tt figures of the extracted runs above (tests/cases/sample_ramp_tt.txt) with hand estimates:
 
 - The slope at GAIN 7 (73.4 mV/ns) is I_ramp over the node capacitance from the gain bench (63.4 uA over
   856 fF, 74.1 mV/ns), held within 0.85 to 1.18.
@@ -771,15 +816,16 @@ VDD        supply     Metal3 strap along the top edge
 VSS        ground     Metal3 pin at the left end of the VSS bus through the block
 =========  =========  ======================================================================
 
-Word w selects tap w, and tap k sits at (45 + k) / 74 of VDD, so the words span 0.608 to 0.811 of VDD in
-steps of VDD / 74 (16.2 mV at 1.2 V). At ss the top word leaves 1.08 V x 14 / 74 = 0.204 V for the ramp
-mirror. The span moves with the string's bottom and top counts, which the sizing code will set from the
-characterised V_S&R.
+Word w selects tap w, and tap k sits at (51 + k) / 80 of VDD, so the words span 0.6375 to 0.825 of VDD in
+steps of VDD / 80 (15.0 mV at 1.2 V). At ss the top word leaves 1.08 V x 14 / 80 = 0.189 V for the ramp
+mirror, close to the 0.18 V it needs, because the top of the input range needs the highest tap it can get at
+ss (see sample_ramp). The 16 taps lie on one stack of 17 segments. The span moves with the string's bottom
+and top counts, which the sizing code will set from the characterised V_S&R.
 
 ==================  ===============================================================  ===============
 part                devices                                                          cell
 ==================  ===============================================================  ===============
-string              74 rppd segments of 1 um by 2.8 um, 789 ohm each, 58.4 kOhm      vref_string
+string              80 rppd segments of 1 um by 2.8 um, 789 ohm each, 63.1 kOhm      vref_string
 tap switches        16 transmission gates, NMOS 1 um and PMOS 2 um, both at 0.5 um   vref_switch
 select              4 input inverters, column lines P0 to P3 from OFFSET[1:0], row   nand2,
                     lines Q0 to Q3 from OFFSET[3:2], one NAND and inverter per tap   inverter_tap
@@ -806,7 +852,7 @@ with the row line's NAND and inverter at its right end. The column lines and OFF
 left and the row-select inputs and VREF to the right, each on its own Metal3 track, and Metal4 columns in the
 two gaps join the rows. Each tap leaves the string on Metal5 and drops on a Metal4 riser to its switch's A
 track, and the risers of the four rows are shifted apart so that none share a position. The rows' rails
-reach a VSS and a VDD Metal2 line at the right edge. The block is 68.9 um by 56.5 um (3,896 um2), is
+reach a VSS and a VDD Metal2 line at the right edge. The block is 68.9 um by 60.3 um (4,157 um2), is
 extracted with wire resistance, and passes drc, lvs, pex, lef and rebuilt. It holds no mirror array or
 differential pair, so the layout check has nothing in it to check.
 
@@ -814,8 +860,7 @@ Figures
 ~~~~~~~
 
 Two benches run on the extracted block (``signoff sim signoff/pulse_adc.toml BENCH --corner CORNER``,
-signoff 1.6c, at commit 0f38513). The layout has changed since only where the OFFSET columns stopped
-0.1 um past the top edge.
+signoff 1.6c, at commit 6546302).
 
 - offset_sweep (benches/offset_trim_sweep.sp) takes one operating point per word, with the OFFSET inputs
   at 0 or VDD. Its file holds the word that the sources actually apply, read back from their voltages,
@@ -836,29 +881,29 @@ signoff 1.6c, at commit 0f38513). The layout has changed since only where the OF
 =====================================  ==============  ==============  ==============  ==================
 figure                                 tt              ss              ff              target
 =====================================  ==============  ==============  ==============  ==================
-Vref at word 0, word 15 (VDD)          0.6080, 0.8106  0.6081, 0.8106  0.6080, 0.8105
-Vref at word 0, word 15 (V)            0.7296, 0.9727  0.6567, 0.8755  0.8026, 1.0699
-smallest, largest step (mV)            16.200, 16.206  14.579, 14.584  17.818, 17.825  at most 20 (row)
+Vref at word 0, word 15 (VDD)          0.6374, 0.8247  0.6374, 0.8248  0.6374, 0.8247
+Vref at word 0, word 15 (V)            0.7648, 0.9897  0.6884, 0.8908  0.8413, 1.0886
+smallest, largest step (mV)            14.985, 14.990  13.486, 13.490  16.481, 16.488  at most 20 (row)
 monotonic                              1               1               1               1 (row)
-VDD less Vref at word 15 (mV)          227.3           204.5           250.1           at least 180 (row)
-string power (uW)                      24.59           18.06           32.84           24 (plan, tt)
-Vref error at a crossing (mV)          0.123           0.106           0.164           at most 1 (row)
-Vref kick peak (mV)                    2.35            1.75            3.11
+VDD less Vref at word 15 (mV)          210.3           189.2           231.4           at least 180 (row)
+string power (uW)                      22.74           16.71           30.38           24 (plan, tt)
+Vref error at a crossing (mV)          0.105           0.091           0.142           at most 1 (row)
+Vref kick peak (mV)                    2.27            1.69            3.00
 =====================================  ==============  ==============  ==============  ==================
 
 The four targets are held as specification rows with cell = "offset_trim" (offset_monotonic, offset_step,
 offset_headroom and offset_kick_error), so CI measures them at every corner. The extracted wiring lowers the
-top word's ratio by 0.0002 (0.3 mV) against the segment count, and the steps stay within 7 uV of each other.
-At ss words 0 to 6 lie below 0.75 V, the floor of the comparator's NMOS pair, so at ss only the upper nine
+top word's ratio by 0.0003 (0.3 mV) against the segment count, and the steps stay within 5 uV of each other.
+At ss words 0 to 4 lie below 0.75 V, the floor of the comparator's NMOS pair, so at ss only the upper eleven
 words serve the comparator as built. The kick is largest when the ramp node is reset and when the comparator
 decides, and it decays with a time constant of about 17 ns (the tap's source resistance times the
 decoupler). At the next crossing the two kicks, of opposite sign, leave a twentieth of the peak or less.
 
 With 40 mismatch samples at tt (``signoff sim signoff/pulse_adc.toml offset_sweep --corner tt --samples 40``
-and the same for offset_steps, at commit 0f38513), the tap ratios have sigmas of 448 ppm (word 15) to 588 ppm
-(word 0) of VDD, 0.54 mV to 0.71 mV at 1.2 V, and the steps have sigmas of 0.13 mV to 0.19 mV, about 1 % of a
-step. Every sample is monotonic, with steps from 15.66 mV to 16.76 mV, and VDD less Vref at word 15 ranges
-from 225.9 mV to 228.6 mV.
+and the same for offset_steps, at commit 6546302), the tap ratios have sigmas of 472 ppm (word 14) to 570 ppm
+(word 5) of VDD, 0.57 mV to 0.68 mV at 1.2 V, and the steps have sigmas of 0.14 mV to 0.18 mV, about 1 % of a
+step. Every sample is monotonic, with steps from 14.53 mV to 15.54 mV, and VDD less Vref at word 15 ranges
+from 209.3 mV to 211.6 mV.
 
 Checks
 ~~~~~~
@@ -873,11 +918,11 @@ a reference level that moves. tests/test_offset_trim.py holds these figures:
 - The select logic of the netlist evaluated as gates, apart from any simulation: each of the 16 words turns
   on its own tap's switch alone, with the two gates of every switch in opposite senses, and the taps reach
   the string in order.
-- The sweep on the schematic at tt against the segment counts: word 3 at 48 / 74 of VDD and step 7 at VDD / 74,
-  each within 0.5 %. A segment more or less below a tap moves it by 1.35 % of VDD, and a reversed word order
+- The sweep on the schematic at tt against the segment counts: word 3 at 54 / 80 of VDD and step 7 at VDD / 80,
+  each within 0.5 %. A segment more or less below a tap moves it by 1.25 % of VDD, and a reversed word order
   puts word 3 on tap 12.
-- The string's power against VDD^2 / (74 R), with R = 789.37 ohm from a second run of one segment as the
-  string draws it, 24.652 uW against 24.657 uW, within 2 %.
+- The string's power against VDD^2 / (80 R), with R = 789.37 ohm from a second run of one segment as the
+  string draws it, 22.808 uW against 22.803 uW, within 2 %.
 - The kick bench on the schematic at tt, with its decoupler and with a second one added: the peak falls to
   about half (0.51, held within 0.4 to 0.65), and the error at the crossings falls to 0.36 (held within 0.35
   to 0.7).

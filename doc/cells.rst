@@ -559,8 +559,8 @@ apart from the block.
 ===============  ===============================================================================
 cell             size and use
 ===============  ===============================================================================
-vref_string      rppd_string with 45 segments below TAP0 and 14 above TAP15, 74 in all, so the
-                 taps span 0.608 to 0.811 of the string; 24.0 um by 34.0 um
+vref_string      rppd_string with 51 segments below TAP0 and 14 above TAP15, 80 in all, in stacks
+                 of 17, so the taps span 0.6375 to 0.825 of the string; 24.0 um by 37.8 um
 vref_switch      transmission_gate, NMOS 1 um and PMOS 2 um in two fingers, both 0.5 um long against
                  leakage, because it carries no current; 3.2 um wide
 vref_decoupler   cmim_array of six 18.6 um by 8.6 um units in two rows, 1452.7 fF from the unit

@@ -502,6 +502,11 @@ Findings of the crossings
      - Three NANDs, four predrivers and four drivers, and one long-channel
        delay stage.
      - The latch_cold bench and its four rows.
+   * - X2
+     - At ss, -40 C the top input sampled above every Vref word.
+     - Top tap raised to 0.825 VDD, settling 9 mV below it. A wider
+       follower would double the settling bow.
+     - The ramp_top bench, its four rows, two pending.
 
 Corrections to the notes
 ------------------------

@@ -109,6 +109,11 @@ checks            latch_words,            the words that the latch bank captured
                   latch_ladder
 ================  ======================  =====================================================================
 
+The records, and the study and calibrations below, are of the block benches at 992186c, before the Vref string
+was raised to 0.6375 to 0.825 of VDD (the offset_trim notes). With the raised string's ratios from offset_sweep
+in place of the offset section, calibration picks GAIN 3 and OFFSET 15 at tt (full scale 336.2 mV) and GAIN 7
+and OFFSET 10 at ff (342.2 mV), and ss still has no pair in range.
+
 Commands
 --------
 
