@@ -506,7 +506,7 @@ Findings of the crossings
      - At ss, -40 C the top input sampled above every Vref word.
      - Top tap raised to 0.825 VDD, settling 9 mV below it. A wider
        follower would double the settling bow.
-     - The ramp_top bench, its four rows, two pending.
+     - The ramp_top bench, its two rows, miss:sample_ramp_top_ramp_time.
 
 Corrections to the notes
 ------------------------
