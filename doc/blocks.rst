@@ -546,8 +546,8 @@ the crossing. The ramp time misses at ss and at the crossing, so it is not a row
 those two cases as expected failures, listed as miss:sample_ramp_top_ramp_time. At ss the residue (85 mV) and
 the kick of the opening put the node at and then above Vref. At -40 C the follower's V_SG is larger, so the
 settled node sits 76 mV higher than at 125 C, and only 9 mV below the top word. The top tap cannot rise
-further, because it already leaves only 0.189 V of mirror headroom at ss. What the ramp time needs is a lower V_S&R,
-which a wider follower gives. On the extracted block, with the raised string:
+further, because it already leaves only 0.189 V of mirror headroom at ss. What the ramp time needs is a lower
+V_S&R, which a wider follower gives. On the extracted block, with the raised string:
 
 - A 240 um follower (24 fingers) gives 0.61 ns at the crossing and 2.53 ns at ss, but takes the settling
   bow from 2.94, 3.02 and 0.90 mV to 2.38, 5.94 and 2.32 mV at tt, ss and ff.

@@ -28,7 +28,8 @@ def test_case_holds_every_run():
 def test_top_input_settles_below_the_top_word(run):
     found = figures()[run]
     assert found["settled_margin_mv"] > 0
-    assert found["settled_margin_mv"] == pytest.approx((found["vref_top_v"] - found["settled_high_v"]) * 1e3, abs=0.1)
+    margin = (found["vref_top_v"] - found["settled_high_v"]) * 1e3
+    assert found["settled_margin_mv"] == pytest.approx(margin, abs=0.1)
 
 
 @pytest.mark.parametrize("run", ["tt", "ff", pytest.param("ss", marks=MISSED),
