@@ -293,12 +293,11 @@ def memory(path, vdd):
 
 # TOP OF THE RANGE
 def top_held(path):
-    """Settled node of the lowest and highest input and Vref, from a DC sweep of VIN with the gate closed and the
-    boost off."""
+    """Settled node of each input, lowest first, and Vref, from a DC sweep of VIN with the gate closed and the
+    boost off; read() refuses a sweep that does not rise."""
     _, signals = read(path, ("vin", "settled", "vref"), label, scale="v-sweep")
     vref = constant(signals["vref"], label("vref"), path)
-    order = np.argsort(signals["vin"])
-    return [(float(signals["vin"][index]), float(signals["settled"][index])) for index in order], vref
+    return list(zip(signals["vin"].tolist(), signals["settled"].tolist())), vref
 
 
 def top(held_path, ramp_path, vdd):
